@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------
+# Makefile  netlists, tests and sign-off of autumn-preamp
+# ----------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := bias_mirror amp_input amp_output trim_dac feedback_network
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON   ?= python3
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder, and
+# drops runs that start together unless undo is kept in memory
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+            --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist schematics test typical signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd cells && $(XSCHEM) -o ../$(@D) -N $(@F) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete" >&2; rm -f $@; exit 1; }
+	@sed -i '/^\*\* sch_path:/d' $@
+
+schematics:
+	$(PYTHON) cells/draw.py
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+typical: netlist
+	for bench in openloop unity_loop channel_loop noise power channel trim; do \
+	  signoff sim signoff/preamp.toml $$bench --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build
