@@ -29,12 +29,6 @@ xdut   vdd vss iref ref vin vout vout trim0 trim1 trim2 trim3 trim4 trim5
 +      preamp_channel
 cload  vout  0     10p
 
-.control
-set num_threads=1
-noise v(vout) vin dec 50 0.5 150
-setplot noise2
-let input_noise_uvrms = inoise_total * 1e6
-echo "input_noise_uvrms = $&input_noise_uvrms"
-.endc
+.include noise_measure.inc
 
 .end

@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------
+* openloop_measure.inc  open-loop gain, UGB, CMRR and tail headroom
+* ----------------------------------------------------------------------
+
+.control
+set num_threads=1
+op
+let headroom_mv = 1000 * (v(vdd) - v(xamp.xinput.tail) - @m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
+echo "tail_headroom_mv = $&headroom_mv"
+
+ac dec 20 0.1 1g
+meas ac dc_gain_db find vdb(vout) at=1
+meas ac ugb_hz when vdb(vout)=0 fall=1
+let ugb = ugb_hz / 1e6
+echo "ugb_mhz = $&ugb"
+set differential = $&dc_gain_db
+
+alter @vcm[acmag] = 1
+ac dec 20 0.1 10
+meas ac common_gain_db find vdb(vout) at=1
+let cmrr = $differential - common_gain_db
+echo "cmrr_db = $&cmrr"
+.endc

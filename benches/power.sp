@@ -1,0 +1,32 @@
+* power: supply power of the channel at rest, from a transient
+
+.include ../spice/preamp_amp.spice
+.include ../spice/preamp_channel.spice
+
+* supplies and board, the bench current drawn from the same supply
+vdd    vdd   0     pwl(0 0 2u {vdd})
+vss    vss   0     0
+vref   vrefs 0     {vref}
+rref   vrefs ref   10
+iref   vdd   iref  5u
+riref  vdd   iref  10meg
+ciref  vdd   iref  1p
+vin    vins  0     {vref}
+rin    vins  vin   10k
+
+* trim at midscale (code 32)
+vt5    trim5 0     pwl(0 0 2u {vdd})
+vt4    trim4 0     0
+vt3    trim3 0     0
+vt2    trim2 0     0
+vt1    trim1 0     0
+vt0    trim0 0     0
+
+* sense joins vout on the amplifier's side of the sampling switch
+xdut   vdd vss iref ref vin vout vout trim0 trim1 trim2 trim3 trim4 trim5
++      preamp_channel
+cload  vout  0     10p
+
+.include power_measure.inc
+
+.end

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# trim.py  production trim search on the channel, one sample
+# ----------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from preamp.ngspice import Session, SpiceError, read_value   # noqa: E402
+from preamp.trim import BITS, MIDSCALE, TrimError, trim       # noqa: E402
+
+STEP = 0.01                    # V, input step for the gain reading
+
+DECK = """\
+* trim: the channel at rest, trim code and input step as parameters
+.include {header}
+.include {netlist}
+.include {root}/spice/preamp_amp.spice
+.include {root}/spice/preamp_channel.spice
+
+.param {bits} step=0
+
+vdd    vdd   0     {{vdd}}
+vss    vss   0     0
+vref   vrefs 0     {{vref}}
+rref   vrefs ref   10
+iref   vdd   iref  5u
+riref  vdd   iref  10meg
+ciref  vdd   iref  1p
+vin    vins  0     {{vref + step}}
+rin    vins  vin   10k
+{sources}
+
+xdut   vdd vss iref ref vin vout vout {pins} preamp_channel
+cload  vout  0     10p
+
+.control
+set num_threads=1
+.endc
+
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"Error: ${name} is not set")
+    return value
+
+
+def write_deck(folder):
+    bits = range(BITS)
+    deck = DECK.format(
+        header=environment("SIGNOFF_HEADER"),
+        netlist=environment("SIGNOFF_NETLIST"),
+        root=ROOT,
+        bits=" ".join(f"t{bit}=0" for bit in bits),
+        sources="\n".join(f"vt{bit}   trim{bit} 0     {{vdd * t{bit}}}" for bit in bits),
+        pins=" ".join(f"trim{bit}" for bit in bits))
+    path = Path(folder) / "trim.sp"
+    path.write_text(deck)
+    return path
+
+
+def input_offset(vout, ref, gain):
+    """Input-referred offset from the output's distance to the reference."""
+    if not gain > 0:
+        raise SpiceError(f"closed-loop gain is {gain}")
+    return (vout - ref) / gain
+
+
+class Channel:
+    def __init__(self, session):
+        self.session = session
+
+    def output(self, code, step=0.0):
+        settings = [f"alterparam t{bit}={code >> bit & 1}" for bit in range(BITS)]
+        text = self.session.run(settings + [f"alterparam step={step}", "reset", "op",
+                                            "print v(vout)", "print v(ref)"])
+        return read_value(text, "v(vout)"), read_value(text, "v(ref)")
+
+    def gain(self):
+        low, _ = self.output(MIDSCALE)
+        high, _ = self.output(MIDSCALE, STEP)
+        return (high - low) / STEP
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    deck = write_deck(folder)
+
+    try:
+        with Session(deck, cwd=folder) as session:
+            channel = Channel(session)
+            gain = channel.gain()
+
+            def read_offset(code):
+                return input_offset(*channel.output(code), gain)
+
+            result = trim(read_offset, falling=True)
+    except (SpiceError, TrimError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"channel_gain = {gain:.6g}")
+    print(f"offset_untrimmed_mv = {result.untrimmed * 1e3:.6g}")
+    print(f"offset_trimmed_mv = {result.offset * 1e3:.6g}")
+    print(f"offset_to_range = {result.offset_to_range:.6g}")
+    print(f"trim_code = {result.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
