@@ -4,7 +4,7 @@
 
 .control
 set num_threads=1
-tran 5n 90u
+tran 5n 100u
 
 * gain from the settled levels before and after the step
 meas tran out_low  avg v(vout) from=30u to=39u
@@ -17,7 +17,19 @@ echo "closed_loop_gain = $&closed_loop_gain"
 * settling on the capacitor's plate against its settled value
 meas tran plate_final avg v(plate) from=85u to=90u
 let plate_error = abs(v(plate) - plate_final)
+meas tran late_error max plate_error from=80u to=90u
 meas tran settled_at when plate_error=1m fall=last from=70u
 let settling_us = (settled_at - 70u) * 1e6
-echo "settling_us = $&settling_us"
+if late_error < 1m
+  echo "settling_us = $&settling_us"
+else
+  echo "Error: the plate is still moving after 80 us"
+end
+
+* vout must stay in regulation while the switch is open
+meas tran out_sampling avg v(vout) from=85u to=90u
+let out_shift = abs(v(vout) - out_sampling)
+meas tran shift_max max out_shift from=91u to=100u
+let open_switch_shift_mv = shift_max * 1e3
+echo "open_switch_shift_mv = $&open_switch_shift_mv"
 .endc
