@@ -13,7 +13,7 @@ PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist schematics test typical signoff clean
+.PHONY: all netlist schematics test typical pair-op op-point clean
 
 all: netlist
 
@@ -39,6 +39,18 @@ typical: netlist
 	for bench in openloop unity_loop channel_loop noise power channel trim; do \
 	  signoff sim signoff/preamp.toml $$bench --corner tt || exit 1; \
 	done
+
+# one pair device at ss, 1.62 V and 0 C, the headroom check made before sizing
+pair-op:
+	@mkdir -p build/checks
+	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' checks/pair_op.sp > build/checks/pair_op.sp
+	cd build/checks && ngspice -b pair_op.sp | grep -E '^(source_v|vsg_v|tail_vsd_v|@m)'
+
+# the channel at rest at tt, with the main devices' small-signal figures
+op-point: netlist
+	@mkdir -p build/checks
+	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' checks/op_point.sp > build/checks/op_point.sp
+	cd build/checks && ngspice -b op_point.sp | sed -n '/^v(vout)/,$$p'
 
 clean:
 	rm -rf build

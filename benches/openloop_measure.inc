@@ -5,8 +5,13 @@
 .control
 set num_threads=1
 op
+let headroom_mv = -1e9
 let headroom_mv = 1000 * (v(vdd) - v(xamp.xinput.tail) - @m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
-echo "tail_headroom_mv = $&headroom_mv"
+if headroom_mv > -1e9
+  echo "tail_headroom_mv = $&headroom_mv"
+else
+  echo "Error: no tail voltage or vbp diode to read the headroom from"
+end
 
 ac dec 20 0.1 1g
 meas ac dc_gain_db find vdb(vout) at=1

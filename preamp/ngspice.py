@@ -10,6 +10,9 @@ import threading
 MARK = "@@preamp-done"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# a vector such as plate_error must not read as a failure
+FAILURE = re.compile(r"\berror\b|no such command|simulation interrupted", re.IGNORECASE)
+
 
 class SpiceError(Exception):
     """A simulation that failed, hung or printed something unreadable."""
@@ -39,7 +42,11 @@ class Session:
         self.lines = queue.Queue()
         reader = threading.Thread(target=self._read, daemon=True)
         reader.start()
-        self.run([])
+        try:
+            self.run([])
+        except SpiceError:
+            self.close()
+            raise
 
     def _read(self):
         for line in self.process.stdout:
@@ -66,7 +73,7 @@ class Session:
             text.append(line)
 
         text = "".join(text)
-        errors = [line for line in text.splitlines() if "error" in line.lower()]
+        errors = [line for line in text.splitlines() if FAILURE.search(line)]
         if errors:
             raise SpiceError("ngspice: " + "; ".join(errors[:3]))
         return text
@@ -80,6 +87,8 @@ class Session:
             except (OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
+        if self.process.stdin:
+            self.process.stdin.close()
 
     def __enter__(self):
         return self

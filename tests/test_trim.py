@@ -97,10 +97,11 @@ def test_non_monotonic_takes_neighbour():
     assert 32 in codes and abs(short_msb(32)) > abs(short_msb(33))
 
 
-# The MSB is 2 LSB long. The sign search ends on 31 (+1.2 LSB), and 32
-# (-0.8 LSB) on the far side of the step is closer.
+# The MSB is 1 LSB long, so the step from code 31 to 32 is 2 LSB. The sign
+# search ends on 31 (+1.2 LSB), and 32 (-0.8 LSB) on the far side of the
+# step is closer.
 def long_msb(code):
-    return (32.2 - code - 2 * (code >= 32)) * LSB
+    return (32.2 - code - (code >= 32)) * LSB
 
 
 def test_large_dnl_takes_neighbour():
@@ -112,7 +113,7 @@ def test_large_dnl_takes_neighbour():
 
 # The same step the other way round, so the search result is kept.
 def long_msb_low(code):
-    return (33.8 - code - 2 * (code >= 32)) * LSB
+    return (31.8 - code - (code >= 32)) * LSB
 
 
 def test_large_dnl_keeps_search_result():

@@ -6,9 +6,11 @@
 * 50 mV input step at 40 us
 vstep  vin   0     pwl(0 0.6 40u 0.6 40.01u 0.65)
 
-* output falls by 0.4975 V, drifting by 2 mV across the lower window
+* The output falls by 0.4975 V, drifts by 2 mV across the lower window
+* and sags by 0.8 mV once the switch has opened.
 vgain  vout  0     pwl(0 0 5u 1.4465 30u 1.4465 39u 1.4485 40u 1.4485
-+                      40.5u 0.8 45u 0.95 70u 0.95 70.05u 0.8 72u 0.95)
++                      40.5u 0.8 45u 0.95 70u 0.95 70.05u 0.8 72u 0.95
++                      92u 0.95 93u 0.9492 96u 0.95)
 
 * plate at 0.2 V, charged to 1.1 V from 70 us with tau = 0.5 us
 vcharge drive 0    pwl(0 0.2 70u 0.2 70.001u 1.1)

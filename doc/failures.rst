@@ -1,0 +1,122 @@
+.. ----------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+=========================
+autumn-preamp failures
+=========================
+
+Each note gives the failure as it was seen on the schematic, its cause and
+its fix. Figures come from the bench named in the note, run with
+`signoff sim` at the corner given, on the revision of the cells that the
+note describes.
+
+1 Buffer replica noise
+======================
+
+Seen: input noise of 16.2 uVrms at tt (noise bench), with 34% of the
+noise power from the replica source of the vbn diode.
+
+Cause: the replica branch ran at a fifth of the buffer current, so the
+sink copied its noise current five times over, and its power reached out1
+25 times. The buffer source and replica were 20/4 um devices.
+
+Fix: the replica carries the full buffer current in five units, and the
+buffer source and replica are 80/16 um. Their share fell to 14%.
+
+2 Buffer too weak for the compensation
+======================================
+
+Seen: ugb_mhz of 10.6 at tt (openloop) and three 0 dB crossings with a
+margin of -63 deg in unity_loop.
+
+Cause: 20/16 um buffer sources at vbp gave 1.3 uA each, so gm_cb fell to
+about gm1. Cc then acts only below gm_cb/(2 pi Cc), and the loop sees the
+uncompensated amplifier above that.
+
+Fix: the buffer keeps 23 uA from 80/16 um sources, and gm_cb is 2.7 gm1.
+
+3 Pair pushed out of saturation by the mirror
+=============================================
+
+Seen: cmrr_db of 25.7 at tt (openloop), with out1 moving 6 V/V for a
+common-mode input.
+
+Cause: mirror units of 4/20 um had a VGS of 1.0 V, so MP2 kept 0.19 V of
+VSD against a Vdsat of 0.14 V, and its output conductance was ten times
+that of MP1.
+
+Fix: a mirror with a lower VGS, then the degenerated lvt mirror of note 4.
+
+4 Mirror flicker against the mirror doublet
+===========================================
+
+Seen: with a plain nfet_01v8 mirror of 8/8 um units, 5.1 uVrms at tt and a
+unity-gain margin of 57.5 deg at ff_cold. Narrower 4/8 um units gave
+60.5 deg and 7.0 uVrms, and 2/2 um units 74 deg and 24 uVrms.
+
+Cause: the mirror's input-referred flicker and the frequency of its
+pole-zero doublet both scale with its transconductance, so a plain mirror
+could not meet both rows with margin (R5).
+
+Fix: each side is a nfet_01v8_lvt pair of 8/2 um units over 20 kohm of
+res_high_po. The degeneration cuts the effective transconductance to
+39 uS, and gives 3.07 uVrms and 66.0 deg at the worst corners.
+
+5 Shared device names in the generator
+======================================
+
+Seen: the vbp branch carried 2.75 uA in place of 5 uA, and every PMOS
+source fell with it.
+
+Cause: bias_mirror and amp_input both had a device named MN1, and a size
+edit made by text replacement changed both.
+
+Fix: device names are unique across the leaf cells (MN5, MP5, MP6 and so
+on in bias_mirror).
+
+6 Open-loop gain at ff_hot
+==========================
+
+Seen: dc_gain_db of 64.1 at ff_hot (openloop) against the 66 dB limit.
+
+Cause: at ff_hot the pair keeps only 0.25 V of VSD, and its output
+conductance rises to 2.3 uS. The second stage, M6 of 4/1 um units at
+60 uA against the 100 kohm network, had too little gain to make up for it.
+
+Fix: M7 carries 91 uA and M6 is six 6/1 um units, which gives 70.8 dB at
+ff_hot.
+
+7 Longer input pair
+===================
+
+Seen: a 300/6 um pair raised A0 to 78.5 dB at tt but cut the unity-gain
+margin to 40 deg at ff_hot (unity_loop).
+
+Cause: the larger drain and gate capacitance at load_a and out1 moved the
+mirror doublet and the output pole down.
+
+Fix: the pair stays at 200/4 um.
+
+8 Fingered devices in ratioed mirrors
+=====================================
+
+Seen: an nfet_01v8 of W = 20 um with nf = 5 carried 5.28 times the
+current of a W = 4 um unit with nf = 1 at the same bias (nf = 2 gave
+2.11 times).
+
+Cause: the kit's model does not give a fingered device the current of the
+same number of separate units. The cause inside the model was not traced.
+
+Fix: every ratioed mirror is built from repeated nf = 1 units of one size.
+Only the input pair, which is not ratioed, uses fingers.
+
+9 Channel lengths above 20 um
+=============================
+
+Seen: ngspice stopped with "could not find a valid modelname" for an
+nfet_01v8 of L = 40 um.
+
+Cause: the kit's model bins for nfet_01v8 and pfet_01v8 end at L = 20 um.
+
+Fix: the vbn diode and the buffer sink are stacks of two 16/20 um devices.

@@ -1,0 +1,276 @@
+# ----------------------------------------------------------------------
+# test_measures.py  bench measurement includes on known signals
+# ----------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from preamp.ngspice import read_value
+
+ROOT     = Path(__file__).resolve().parent.parent
+BENCHES  = ROOT / "benches"
+CASES    = Path(__file__).resolve().parent / "cases"
+KIT      = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+            / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
+
+BOLTZMANN = 1.380649e-23       # J/K
+KELVIN    = 300.15             # ngspice default of 27 C
+
+needs_kit = pytest.mark.skipif(not KIT.is_file(), reason="needs the sky130A PDK")
+
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+def simulate(tmp_path, include, *cases, kit=False):
+    """Output of one batch run of the case decks ahead of a bench include."""
+    lines = [f"* {cases[0]} with {include}",
+             ".control", "set num_threads=1", ".endc"]
+    if kit:
+        lines.append(f".lib {KIT} tt")
+    lines += [f".include {CASES / case}.sp" for case in cases]
+    lines += [f".include {BENCHES / include}", ".end"]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    # HOME points at the empty run folder to keep a user's .spiceinit out
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=tmp_path, text=True, timeout=120,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        env=dict(os.environ, HOME=str(tmp_path)))
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+def printed(text, name):
+    return re.search(rf"^\s*{re.escape(name)}\s*=", text, re.MULTILINE) is not None
+
+
+def has_error(text):
+    return re.search(r"^\s*Error", text, re.MULTILINE) is not None
+
+
+def crossings(response, low, high):
+    """Frequency and phase margin at every crossing of |response| = 1."""
+    grid = np.logspace(math.log10(low), math.log10(high), 20001)
+    values = response(grid)
+    phase = np.unwrap(np.angle(values))
+    above = np.abs(values) > 1
+
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        lower, upper = grid[index], grid[index + 1]
+        for _ in range(60):
+            middle = math.sqrt(lower * upper)
+            if (abs(response(middle)) > 1) == above[index]:
+                lower = middle
+            else:
+                upper = middle
+        step = np.angle(response(lower) / values[index])
+        found.append((lower, 180 + math.degrees(phase[index] + step)))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Loop margin
+# ----------------------------------------------------------------------
+
+def pole(f, corner):
+    return 1 / (1 + 1j * f / corner)
+
+
+def two_pole_loop(f):
+    s = 2j * np.pi * f
+    load = 1 / (1 / 40e3 + s * 10e-12)
+    return 1e-3 * 1e6 / (1 + s * 1e6 * 160e-12) * load / (10e3 + load)
+
+
+def notch_loop(f):
+    x = 1j * f / 200e3
+    notch = (x**2 + 0.1 * x + 1) / (x + 1) ** 2
+    return 0.75 * 1e5 * pole(f, 10) * notch * pole(f, 20e6)
+
+
+def bump_loop(f):
+    x = 1j * f / 200e3
+    bump = (1 + x) ** 2 / (1 + 0.1 * x) ** 2
+    return 0.75 * 1e6 * pole(f, 0.1) * bump * pole(f, 3e6)
+
+
+# case, loop gain, crossing with the least margin
+LOOPS = [
+    ("loop_two_pole",  two_pole_loop,  0),
+    ("loop_notch",     notch_loop,     0),
+    ("loop_bump",      bump_loop,      -1),
+]
+
+
+@pytest.mark.parametrize("case, loop, worst", LOOPS)
+def test_loop_margin_known(tmp_path, case, loop, worst):
+    expected = crossings(loop, 100, 1e9)
+    margins = [margin for _, margin in expected]
+    assert min(margins) == margins[worst]
+    if len(margins) > 1:
+        assert sorted(margins)[1] - margins[worst] > 20
+
+    text = simulate(tmp_path, "loop_margin.inc", case)
+
+    assert not has_error(text)
+    assert read_value(text, "loop_gain_db") == pytest.approx(20 * math.log10(abs(loop(100))), abs=0.01)
+    assert read_value(text, "crossings") == len(expected)
+    assert read_value(text, "crossover_mhz") == pytest.approx(expected[0][0] / 1e6, rel=1e-3)
+    assert read_value(text, "phase_margin_deg") == pytest.approx(margins[worst], abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["loop_below", "loop_above"])
+def test_loop_without_crossing(tmp_path, case):
+    text = simulate(tmp_path, "loop_margin.inc", case)
+
+    assert read_value(text, "crossings") == 0
+    assert not printed(text, "phase_margin_deg")
+    assert has_error(text)
+
+
+# ----------------------------------------------------------------------
+# Closed-loop gain and settling
+# ----------------------------------------------------------------------
+
+STEP = 0.05                    # V, input step
+TAU  = 0.5                     # us, plate charge through 50k into 10 pF
+
+
+def test_channel_rising(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_rc")
+
+    # upper window average is the middle of its 2 mV drift
+    gain = ((1.4465 + 1.4485) / 2 - 0.95) / STEP
+
+    assert not has_error(text)
+    assert gain == pytest.approx(9.95)
+    assert read_value(text, "closed_loop_gain") == pytest.approx(gain, abs=1e-4)
+    assert read_value(text, "settling_us") == pytest.approx(TAU * math.log(0.9 / 1e-3), abs=0.005)
+    assert read_value(text, "open_switch_shift_mv") == pytest.approx(1.5, abs=0.01)
+
+
+def test_channel_falling_with_kick(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_kick")
+
+    gain = (0.95 - (1.4465 + 1.4485) / 2) / STEP
+
+    # The pulse is short against tau, so it acts as 10 mV added at its
+    # centroid. Both errors then decay with tau, and the charge error
+    # (negative) is left at 0.9 V times exp(-4 us / tau).
+    charge = 70.0005
+    kick = 74.0015
+    error = 10e-3 - 0.9 * math.exp(-(kick - charge) / TAU)
+    settling = kick - 70 + TAU * math.log(error / 1e-3)
+
+    assert not has_error(text)
+    assert gain == pytest.approx(-9.95)
+    assert read_value(text, "closed_loop_gain") == pytest.approx(gain, abs=1e-4)
+    assert read_value(text, "settling_us") == pytest.approx(settling, abs=0.005)
+    assert read_value(text, "open_switch_shift_mv") == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["channel_slow", "channel_creep"])
+def test_channel_plate_not_settled(tmp_path, case):
+    text = simulate(tmp_path, "channel_measure.inc", case)
+
+    assert read_value(text, "closed_loop_gain") == pytest.approx(9.95, abs=1e-4)
+    assert not printed(text, "settling_us")
+    assert has_error(text)
+
+
+# Fails at present. With no entry into the band after 70 us the `when`
+# measure fails, settling_us is never set, and the include still echoes
+# "settling_us = " with no value because late_error is small. A plate
+# whose switch never closes ends up here too.
+def test_channel_plate_never_leaves_band(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_still")
+
+    if printed(text, "settling_us"):
+        assert read_value(text, "settling_us") == pytest.approx(0, abs=0.005)
+    else:
+        assert has_error(text)
+
+
+# ----------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------
+
+def test_power_resistor_and_sink(tmp_path):
+    text = simulate(tmp_path, "power_measure.inc", "power_load")
+
+    power = 1.8 * (1.8 / 9e3 + 50e-6)
+
+    assert not has_error(text)
+    assert read_value(text, "power_mw") == pytest.approx(power * 1e3, rel=1e-4)
+
+
+# ----------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------
+
+# Fails at present, 2 % low. `noise ... dec 50 0.5 150` steps by
+# 10^(1/50) from 0.5 Hz and stops at 144.2 Hz, the last point below
+# 150 Hz, so the band integrated is 0.5 to 144.2 Hz.
+def test_noise_resistor(tmp_path):
+    text = simulate(tmp_path, "noise_measure.inc", "noise_resistor")
+
+    density = 4 * BOLTZMANN * KELVIN * 10e6
+    noise = math.sqrt(density * (150 - 0.5))
+
+    assert not has_error(text)
+    assert read_value(text, "input_noise_uvrms") == pytest.approx(noise * 1e6, rel=2e-3)
+
+
+# ----------------------------------------------------------------------
+# Open-loop figures
+# ----------------------------------------------------------------------
+
+def amplifier(f):
+    s = 2j * np.pi * f
+    first = 3000 / (1 + s * 3e3 * 26.526e-9)
+    lead = 0.1 * (1 + s * 9e3 * 0.8842e-12) / (1 + s * 900 * 0.8842e-12)
+    return first * (10 * lead) ** 2
+
+
+COMMON = 0.05                  # common-mode gain of openloop_amp
+
+
+def test_openloop_figures(tmp_path):
+    # the first run drives only inp, so half the common-mode gain adds in
+    def differential(f):
+        return amplifier(f) + COMMON / 2
+
+    unity = crossings(differential, 0.1, 1e9)
+    assert len(unity) == 3
+
+    text = simulate(tmp_path, "openloop_measure.inc", "openloop_amp")
+
+    dc_gain = 20 * math.log10(abs(differential(1.0)))
+
+    assert read_value(text, "dc_gain_db") == pytest.approx(dc_gain, abs=0.01)
+    # dec 20 and linear interpolation in frequency sit up to 0.2 % off
+    assert read_value(text, "ugb_mhz") == pytest.approx(unity[0][0] / 1e6, rel=5e-3)
+    assert read_value(text, "cmrr_db") == pytest.approx(dc_gain - 20 * math.log10(COMMON), abs=0.01)
+
+
+# The tail headroom needs a PDK device at xbias.xmp5. The PMOS vdsat
+# comes from BSIM4 alone, so the test checks the arithmetic and sign.
+@needs_kit
+def test_openloop_tail_headroom(tmp_path):
+    text = simulate(tmp_path, "openloop_measure.inc", "openloop_amp", "openloop_bias", kit=True)
+
+    vdsat = read_value(text, "@m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat]")
+    headroom = 1000 * (1.8 - 1.35 - abs(vdsat))
+
+    assert 0 < vdsat < 0.5
+    assert read_value(text, "tail_headroom_mv") == pytest.approx(headroom, abs=0.01)
