@@ -66,7 +66,7 @@ where another run is named.
      - Degenerated nfet_01v8_lvt mirror (8/2 um units over 20 kohm), in
        place of the plan's plain 16/8 um mirror.
      - unity_loop and noise at every corner
-     - 66.0 deg and 3.65 uVrms worst
+     - 66.0 deg and 3.67 uVrms worst
    * - R6
      - 1 GH alone with the input capacitance keeps the DC loop closed to
        about 320 Hz.

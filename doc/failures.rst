@@ -61,7 +61,8 @@ could not meet both rows with margin (R5).
 
 Fix: each side is a nfet_01v8_lvt pair of 8/2 um units over 20 kohm of
 res_high_po. The degeneration cuts the effective transconductance to
-39 uS, and gives 3.07 uVrms and 66.0 deg at the worst corners.
+39 uS, and gives 3.08 uVrms at tt, 3.67 uVrms at ff_hot and 66.0 deg at
+ff_cold.
 
 5 Shared device names in the generator
 ======================================
@@ -120,3 +121,28 @@ nfet_01v8 of L = 40 um.
 Cause: the kit's model bins for nfet_01v8 and pfet_01v8 end at L = 20 um.
 
 Fix: the vbn diode and the buffer sink are stacks of two 16/20 um devices.
+
+10 Noise band cut short
+=======================
+
+Seen: a 10 Mohm resistor read 4.88 uVrms where 0.5 to 150 Hz gives
+4.98 uVrms (tests/test_measures.py).
+
+Cause: ngspice's integrated total stops at the last sweep point below the
+upper frequency, 144 Hz at 50 points a decade, so the channel's figure
+read about 0.4% low.
+
+Fix: the noise include sweeps to 200 Hz and integrates the density itself,
+with the spectrum interpolated at 150 Hz.
+
+11 Unset figures printed as empty lines
+=======================================
+
+Seen: settling_us and tail_headroom_mv printed with no value when their
+measure failed (tests/test_measures.py).
+
+Cause: a failed measure leaves its vector unset, and echo still prints the
+name.
+
+Fix: both includes test the measure and print an Error line in place of
+the figure.
