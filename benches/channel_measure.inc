@@ -19,7 +19,7 @@ meas tran plate_final avg v(plate) from=85u to=90u
 let plate_error = abs(v(plate) - plate_final)
 meas tran late_error max plate_error from=80u to=90u
 let settled_at = 0
-meas tran settled_at when plate_error=1m fall=last from=70u
+meas tran settled_at when plate_error=1m fall=last from=70u to=90u
 let settling_us = (settled_at - 70u) * 1e6
 if late_error >= 1m
   echo "Error: the plate is still moving after 80 us"

@@ -81,15 +81,21 @@ leaves the tail 0.317 V of VSD.
 NMOS flicker noise dominates the input noise of a plain mirror, and the
 large devices that quieten it put a pole-zero doublet near the unity-gain
 frequency (R5). The mirror is therefore degenerated. Each side is a
-nfet_01v8_lvt pair of 8/2 um units over 20 kohm of res_high_po, so
+nfet_01v8_lvt pair of 8/2 um units over 15.2 kohm of res_high_po (three
+2/30 um units), so
 
-    g_eff = gm3 / (1 + gm3 R) = 1 / (R + 1/gm3) = 1 / (20k + 5.9k) = 39 uS,
+    g_eff = gm3 / (1 + gm3 R) = 1 / (R + 1/gm3) = 1 / (15.2k + 5.9k) = 47 uS,
 
 and the input-referred mirror noise falls by (g_eff/gm3)^2 against the
-plain mirror of the same devices. At tt the mirror gives 52% of the input
-noise power, the buffer's source, sink and replica 34% and the pair 8%
-(per-device .noise contributions of the noise bench). The low-VT device keeps load_a at 0.78 V, so
-the pair keeps 0.34 V of VSD at tt and 0.25 V at ff_hot.
+plain mirror of the same devices. At tt the mirror gives 63% of the input
+noise power, the buffer's source, sink and replica 26% and the pair 6%
+(per-device .noise contributions of the noise bench).
+
+The low-VT device and the degeneration together put load_a at 0.72 V,
+level with out1, which VGS6 sets. The pair devices then see equal VSD
+(0.40 V at tt), so their output conductances match and a common-mode input
+leaves out1 still. This sets the CMRR of 81.5 dB at tt. The pair keeps
+0.29 V of VSD at ff_hot.
 
 3.3 Output stage
 ----------------
@@ -100,7 +106,7 @@ devices, so that VGS6 holds out1 near load_a. With gm6 = 1.17 mS and the
 
     A2 = gm6 / (gds6 + gds7 + 1/101k) = 1.17 mS / 18.3 uS = 36 dB at tt.
 
-The first stage adds about 40 dB, and A0 is 76.5 dB at tt and 70.8 dB at
+The first stage adds about 40 dB, and A0 is 76.2 dB at tt and 70.6 dB at
 ff_hot.
 
 3.4 Compensation
@@ -108,7 +114,7 @@ ff_hot.
 
 Cc is a 44 x 44 um cap_mim_m3_1 (3.9 pF), from
 
-    UGB = gm1 / (2 pi Cc) = 5.6 MHz at tt, 4.8 MHz at ss_hot.
+    UGB = gm1 / (2 pi Cc) = 5.6 MHz at tt, 4.9 MHz at ss_hot.
 
 The common-gate buffer is five 20/0.5 um pfet_01v8 with their gate at vss,
 so x rests at their own VSG (0.98 V at tt). They carry 23 uA, and
@@ -157,8 +163,8 @@ The following figures are the channel at rest at tt on the schematic, from
 Device      Id (uA) gm (uS) VGS (V) VDS (V) Vdsat (V)
 =========== ======= ======= ======= ======= ===================
 MP1 (pair)  10.1    141     0.525   0.407   0.098
-MN1 unit    5.25    84.8    0.572   0.571   0.098
-M6 unit     15.2    195     0.718   0.591   0.134
+MN1 unit    5.25    84.5    0.562   0.562   0.097
+M6 unit     15.2    195     0.717   0.596   0.134
 M7 unit     5.08    53.1    1.201   1.208   0.158
 MB unit     4.67    77.4    0.983   0.265   0.076
 MS unit     4.67    49.9    1.201   0.816   0.150

@@ -34,7 +34,8 @@ where another run is named.
      - `make pair-op` before sizing; openloop tail_headroom_mv, dc_gain
        and ugb at every corner; the crossing run at ff, 1.62 V, 70 C
      - tail keeps 0.317 V of VSD at ss, 1.62 V, 0 C (gate at 0.65 V);
-       headroom 219 mV or more; crossing run not yet made (pending)
+       headroom 219 mV or more (project row tail_headroom); crossing run
+       not yet made (pending)
    * - R2
      - A load cascode used as the buffer reaches only 1.1 to 2.3 gm1 and
        gives a lightly damped pole pair near 50 MHz.
@@ -43,30 +44,30 @@ where another run is named.
        gm_cb = 2.7 gm1 at tt.
      - unity_loop, worst margin over every crossing; openloop ugb as the
        first crossing; fault miller_cc
-     - 66.0 deg worst (ff_cold), one crossing at every corner; the fault
-       reads 34 deg and is caught
+     - 66.6 deg worst (ff_cold), one crossing at every corner; the fault
+       reads 30.6 to 38.5 deg and is caught
    * - R3
      - A 48 nA unit and a sign-only search leave up to one step, and one
        seed in 20 misses 0.3 mV.
      - serious
      - Iu = 11 nA (LSB 0.16 mV), search ends with the bracketing compare.
      - trim bench over 20 seeds; tests/test_trim.py
-     - trimmed offset -0.075 to +0.081 mV; tests pass
+     - trimmed offset -0.054 to +0.086 mV; tests pass
    * - R4
      - With no access to the network's top, channel_loop finds no
        crossing.
      - serious
      - sense port at the top of the network, probe between vout and sense.
      - channel_loop at every corner
-     - 84.8 deg worst (ff_cold)
+     - 84.9 deg worst (ff_cold)
    * - R5
      - Mirror devices large enough for flicker put a doublet near the UGB
        and cost about 19 deg.
      - serious
-     - Degenerated nfet_01v8_lvt mirror (8/2 um units over 20 kohm), in
-       place of the plan's plain 16/8 um mirror.
+     - Degenerated nfet_01v8_lvt mirror (8/2 um units over 15.2 kohm),
+       in place of the plan's plain 16/8 um mirror.
      - unity_loop and noise at every corner
-     - 66.0 deg and 3.67 uVrms worst
+     - 66.6 deg and 4.14 uVrms worst
    * - R6
      - 1 GH alone with the input capacitance keeps the DC loop closed to
        about 320 Hz.
@@ -74,7 +75,7 @@ where another run is named.
      - 1 F from inn to AC ground, A0 read at 1 Hz, UGB as the first
        falling crossing.
      - openloop at every corner
-     - A0 70.8 dB worst (ff_hot)
+     - A0 70.6 dB worst (ff_hot)
    * - R7
      - A fixed 10 pF beside the switched 10 pF halves the charge-sharing
        step.
@@ -82,7 +83,7 @@ where another run is named.
      - The channel bench loads vout only with the transmission gate, the
        wire estimate and the sampling capacitor.
      - channel settling at every corner
-     - 1.43 us worst (ss_hot)
+     - 1.51 us worst (ss_hot)
    * - R8
      - The common mode follows vin, so the gain error has a 1/CMRR term.
      - minor
@@ -96,7 +97,7 @@ where another run is named.
      - Source 80/16 um and sink 2 x 16/20 um units, five of each, and a
        full-current replica for vbn.
      - trim bench offset_untrimmed sigma and trim_range
-     - sigma 0.70 mV, 3 sigma over half-range 0.57
+     - sigma 0.65 mV, 3 sigma over half-range 0.44
    * - S1
      - sense tied at the sampling capacitor's plate opens the loop when
        the SAR's switch opens. Run at tt with the channel bench so
@@ -108,7 +109,7 @@ where another run is named.
        there.
      - channel open_switch_shift_mv (project row sense_ahead_of_switch,
        at most 2 mV)
-     - 0.0004 mV worst
+     - 0.0005 mV worst
    * - S2
      - The plan did not say on which side of the transmission gate
        settling is read, so vout could settle while the plate had not.
@@ -117,7 +118,7 @@ where another run is named.
        gate is a low-VT pair (nfet_01v8_lvt 10/0.15 um, pfet_01v8_lvt
        20/0.35 um).
      - channel settling at every corner
-     - 1.43 us worst (ss_hot)
+     - 1.51 us worst (ss_hot)
 
 For S2, the slow PMOS of the failing case did not appear at this sizing.
 A standard-VT gate of 10/0.15 um devices, run once at ss_cold, settled the

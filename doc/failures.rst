@@ -59,10 +59,10 @@ Cause: the mirror's input-referred flicker and the frequency of its
 pole-zero doublet both scale with its transconductance, so a plain mirror
 could not meet both rows with margin (R5).
 
-Fix: each side is a nfet_01v8_lvt pair of 8/2 um units over 20 kohm of
-res_high_po. The degeneration cuts the effective transconductance to
-39 uS, and gives 3.08 uVrms at tt, 3.67 uVrms at ff_hot and 66.0 deg at
-ff_cold.
+Fix: each side is a nfet_01v8_lvt pair of 8/2 um units over a
+res_high_po degeneration, first 20 kohm and then 15.2 kohm (note 12). The
+degeneration cuts the effective transconductance to 47 uS, and gives
+3.49 uVrms at tt, 4.14 uVrms at ff_hot and 66.6 deg at ff_cold.
 
 5 Shared device names in the generator
 ======================================
@@ -146,3 +146,33 @@ name.
 
 Fix: both includes test the measure and print an Error line in place of
 the figure.
+
+12 Common-mode rejection
+=======================
+
+Seen: cmrr_db of 56.3 at tt (openloop) against the 80 dB stretch row.
+
+Cause: with 20 kohm of degeneration load_a sat at 0.78 V and out1 at
+0.72 V, so the pair devices ran at 0.34 V and 0.41 V of VSD. Their output
+conductances differed by 0.22 uS, and a common-mode input moved out1.
+
+Tried: M6 of 4/1 um units, which raised out1 and gave 61.7 dB but left A0
+at 66.0 dB at ff_hot. A 300/6 um pair, which cut the unity-gain margin to
+40 deg (note 7).
+
+Fix: 15.2 kohm of degeneration (three 2/30 um units a side) puts load_a
+level with out1 and gives 81.5 dB at tt. Input noise rose from 3.08 to
+3.49 uVrms at tt.
+
+13 Settling read from the held sample
+=====================================
+
+Seen: settling_us of 20.0 at ss_cold (channel bench), where the plate had
+settled in 1.3 us.
+
+Cause: the settling measure searched to the end of the run, and the charge
+that the opening switch injects into the held plate at 90 us crossed the
+1 mV band.
+
+Fix: the search ends when the switch opens, at 90 us. A test deck with a
+disturbance of the held plate covers it (tests/cases/channel_hold.sp).

@@ -159,6 +159,13 @@ def test_channel_rising(tmp_path):
     assert read_value(text, "open_switch_shift_mv") == pytest.approx(1.5, abs=0.01)
 
 
+def test_channel_ignores_hold(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_hold")
+
+    assert not has_error(text)
+    assert read_value(text, "settling_us") == pytest.approx(TAU * math.log(0.9 / 1e-3), abs=0.005)
+
+
 def test_channel_falling_with_kick(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_kick")
 

@@ -47,21 +47,21 @@ signoff/preamp.toml` on this revision.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | at least 66 dB | 70.8 dB | ff_hot | schematic | met |
-| Unity-gain bandwidth | at least 4 MHz | 4.81 MHz | ss_hot | schematic | met |
-| Phase margin, unity gain, 10 pF | at least 60 deg | 66.0 deg | ff_cold | schematic | met |
-| Phase margin, gain of 10, 10 pF | at least 60 deg | 84.8 deg | ff_cold | schematic | met |
-| Input noise, 0.5 to 150 Hz | at most 6 uVrms | 3.67 uVrms | ff_hot | schematic | met |
+| Open-loop DC gain | at least 66 dB | 70.6 dB | ff_hot | schematic | met |
+| Unity-gain bandwidth | at least 4 MHz | 4.87 MHz | ss_hot | schematic | met |
+| Phase margin, unity gain, 10 pF | at least 60 deg | 66.6 deg | ff_cold | schematic | met |
+| Phase margin, gain of 10, 10 pF | at least 60 deg | 84.9 deg | ff_cold | schematic | met |
+| Input noise, 0.5 to 150 Hz | at most 6 uVrms | 4.14 uVrms | ff_hot | schematic | met |
 | Supply power | at most 0.4 mW | 0.306 mW | tt | schematic | met |
-| Closed-loop gain | 9.9 to 10.1 | 9.990 | tt | schematic | met |
-| Settling to 1 mV on the 10 pF plate | at most 5 us | 1.43 us | ss_hot | schematic | met |
-| Offset after trim, 20 seeds | within 0.3 mV | 0.081 mV | tt | schematic | met |
-| Offset before trim, sigma of 20 seeds | reported | 0.70 mV | tt | schematic | reported |
-| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.57 | tt | schematic | met |
-| CMRR at DC (stretch) | at least 80 dB | 56.3 dB | tt | schematic | unmet |
+| Closed-loop gain | 9.9 to 10.1 | 9.978 | tt | schematic | met |
+| Settling to 1 mV on the 10 pF plate | at most 5 us | 1.51 us | ss_hot | schematic | met |
+| Offset after trim, 20 seeds | within 0.3 mV | 0.086 mV | tt | schematic | met |
+| Offset before trim, sigma of 20 seeds | reported | 0.65 mV | tt | schematic | reported |
+| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.44 | tt | schematic | met |
+| CMRR at DC (stretch) | at least 80 dB | 81.5 dB | tt | schematic | met |
 | Model gain error against the transistors | within 10% | none | tt | none | model not built |
 | Tail headroom above Vdsat (project row) | at least 50 mV | 219 mV | ss_cold | schematic | met |
-| vout shift while the switch is open (project row) | at most 2 mV | 0.0004 mV | ff_hot | schematic | met |
+| vout shift while the switch is open (project row) | at most 2 mV | 0.0005 mV | ss_cold | schematic | met |
 
 The rows not met yet, and every part of the specification not built yet
 (the layout of the pair and the DAC, the model, the datasheet and their
