@@ -13,7 +13,7 @@ PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist schematics test typical pair-op op-point clean
+.PHONY: all netlist schematics check-schematics test typical pair-op op-point clean
 
 all: netlist
 
@@ -28,7 +28,15 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 schematics:
 	$(PYTHON) cells/draw.py
 
-test: netlist
+# the committed sheets must be what the generator writes
+check-schematics:
+	@rm -rf build/sheets
+	$(PYTHON) cells/draw.py build/sheets
+	for file in build/sheets/*; do \
+	  cmp -s $$file cells/$$(basename $$file) || { echo "cells/$$(basename $$file) differs from cells/draw.py" >&2; exit 1; }; \
+	done
+
+test: check-schematics netlist
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -6,7 +6,7 @@
 # Every leaf is typed out here as a table of kit devices, each with the
 # reason for its size, and drawn as an xschem sheet whose device pins carry
 # net labels. Run `python3 cells/draw.py` after an edit and commit the .sch
-# and .sym files with this script.
+# and .sym files with this script. `make test` fails while they differ.
 
 import sys
 from pathlib import Path
@@ -240,8 +240,8 @@ def sheet(name, ports, devices):
     label = 0
     columns = 4
     for index, device in enumerate(devices):
-        x = 500 + 520 * (index % columns)
-        y = -200 - 260 * (index // columns)
+        x = 400 + 340 * (index % columns)
+        y = -200 - 240 * (index // columns)
         lines.append(f"C {{{device.symbol}}} {x} {y} 0 0 {{name={device.name}\n"
                      f"{device.params}}}")
         for pin, net in device.nets.items():
@@ -272,9 +272,11 @@ def symbol(name, ports):
 
 
 def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    folder.mkdir(parents=True, exist_ok=True)
     for name, (ports, devices) in CELLS.items():
-        (HERE / f"{name}.sch").write_text(sheet(name, ports, devices))
-        (HERE / f"{name}.sym").write_text(symbol(name, ports))
+        (folder / f"{name}.sch").write_text(sheet(name, ports, devices))
+        (folder / f"{name}.sym").write_text(symbol(name, ports))
     return 0
 
 

@@ -70,10 +70,15 @@ pfet_01v8_lvt, a 200/4 um device (800 um2) gives
     sigma(VT) = A_VT / sqrt(W L) = 0.39 mV per device, 0.54 mV for the pair.
 
 At 10 uA per side the device sits near weak inversion (gm/I = 14), so
-gm1 = 141 uS. The short length of 4 um keeps the tail voltage low. The
-check of R1 was run before sizing, at ss, 1.62 V and 0 C with the gate at
-0.65 V (`make pair-op`): VSG = 0.653 V, VT = 0.592 V and gm = 153 uS, which
-leaves the tail 0.317 V of VSD.
+gm1 = 141 uS. The wide, short device (W/L = 50) keeps VSG, and with it
+the tail voltage, low.
+
+R1 was checked first, with one operating point of a pair device at ss,
+1.62 V and 0 C, the gate at 0.65 V. Before sizing, a 100/5 um device at
+8 uA put its source at 1.354 V, which left the tail 0.27 V of VSD, with
+VT = 0.595 V and gm = 103 uS. A 20/4 um device left only 0.136 V. The same
+check on the final 200/4 um device at 10 uA (`make pair-op`) gives
+VSG = 0.653 V, VT = 0.592 V and gm = 153 uS, and leaves the tail 0.317 V.
 
 3.2 Mirror load
 ---------------
