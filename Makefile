@@ -2,7 +2,9 @@
 # Makefile  netlists, tests and sign-off of autumn-preamp
 # ----------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds sky130A)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias_mirror amp_input amp_output trim_dac feedback_network
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from preamp.ngspice import Session, SpiceError, read_value   # noqa: E402
+from preamp.ngspice import Simulator, SpiceError, read_value   # noqa: E402
 from preamp.trim import BITS, MIDSCALE, TrimError, trim       # noqa: E402
 
 STEP = 0.01                    # V, input step for the gain reading
@@ -75,12 +75,12 @@ def input_offset(vout, ref, gain):
 
 
 class Channel:
-    def __init__(self, session):
-        self.session = session
+    def __init__(self, simulator):
+        self.simulator = simulator
 
     def output(self, code, step=0.0):
         settings = [f"alterparam t{bit}={code >> bit & 1}" for bit in range(BITS)]
-        text = self.session.run(settings + [f"alterparam step={step}", "reset", "op",
+        text = self.simulator.run(settings + [f"alterparam step={step}", "reset", "op",
                                             "print v(vout)", "print v(ref)"])
         return read_value(text, "v(vout)"), read_value(text, "v(ref)")
 
@@ -95,8 +95,8 @@ def main():
     deck = write_deck(folder)
 
     try:
-        with Session(deck, cwd=folder) as session:
-            channel = Channel(session)
+        with Simulator(deck, cwd=folder) as simulator:
+            channel = Channel(simulator)
             gain = channel.gain()
 
             def read_offset(code):

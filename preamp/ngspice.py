@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# ngspice.py  interactive ngspice session for trim searches
+# ngspice.py  interactive ngspice simulator for trim searches
 # ----------------------------------------------------------------------
 
 import queue
@@ -29,7 +29,7 @@ def read_value(text, name):
     return float(found[0])
 
 
-class Session:
+class Simulator:
     """One ngspice process in pipe mode, fed a command batch at a time."""
 
     def __init__(self, deck, cwd=None, timeout=300):

@@ -16,13 +16,12 @@ from preamp.ngspice import read_value
 ROOT     = Path(__file__).resolve().parent.parent
 BENCHES  = ROOT / "benches"
 CASES    = Path(__file__).resolve().parent / "cases"
-KIT      = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT      = (Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set"))
             / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
 
 BOLTZMANN = 1.380649e-23       # J/K
 KELVIN    = 300.15             # ngspice default of 27 C
 
-needs_kit = pytest.mark.skipif(not KIT.is_file(), reason="needs the sky130A PDK")
 
 
 # ----------------------------------------------------------------------
@@ -245,8 +244,8 @@ def test_noise_resistor(tmp_path):
 def amplifier(f):
     s = 2j * np.pi * f
     first = 3000 / (1 + s * 3e3 * 26.526e-9)
-    lead = 0.1 * (1 + s * 9e3 * 0.8842e-12) / (1 + s * 900 * 0.8842e-12)
-    return first * (10 * lead) ** 2
+    boost = 0.1 * (1 + s * 9e3 * 0.8842e-12) / (1 + s * 900 * 0.8842e-12)
+    return first * (10 * boost) ** 2
 
 
 COMMON = 0.05                  # common-mode gain of openloop_amp
@@ -272,8 +271,8 @@ def test_openloop_figures(tmp_path):
 
 # The tail headroom needs a PDK device at xbias.xmp5. The PMOS vdsat
 # comes from BSIM4 alone, so the test checks the arithmetic and sign.
-@needs_kit
 def test_openloop_tail_headroom(tmp_path):
+    assert KIT.is_file(), f"the sky130A PDK is missing: {KIT}"
     text = simulate(tmp_path, "openloop_measure.inc", "openloop_amp", "openloop_bias", kit=True)
 
     vdsat = read_value(text, "@m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat]")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_ngspice.py  unit tests of the ngspice session and readers
+# test_ngspice.py  unit tests of the ngspice simulator and readers
 # ----------------------------------------------------------------------
 
 import importlib.util
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from preamp.ngspice import Session, SpiceError, read_value
+from preamp.ngspice import Simulator, SpiceError, read_value
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -94,14 +94,14 @@ def test_read_value_incomplete_line_raises(line):
 
 
 # ----------------------------------------------------------------------
-# Session
+# Simulator
 # ----------------------------------------------------------------------
 
-def test_session_reads_divider(tmp_path):
-    with Session(CASES / "session_divider.sp", cwd=tmp_path, timeout=30) as session:
-        low = read_value(session.run(["op", "print v(out)"]), "v(out)")
-        high = read_value(session.run(["alterparam step=1", "reset", "op", "print v(out)"]), "v(out)")
-        back = read_value(session.run(["alterparam step=0", "reset", "op", "print v(out)"]), "v(out)")
+def test_simulator_reads_divider(tmp_path):
+    with Simulator(CASES / "pipe_divider.sp", cwd=tmp_path, timeout=30) as simulator:
+        low = read_value(simulator.run(["op", "print v(out)"]), "v(out)")
+        high = read_value(simulator.run(["alterparam step=1", "reset", "op", "print v(out)"]), "v(out)")
+        back = read_value(simulator.run(["alterparam step=0", "reset", "op", "print v(out)"]), "v(out)")
 
     assert low == pytest.approx(0.25, abs=1e-9)
     assert high == pytest.approx(0.5, abs=1e-9)
@@ -113,38 +113,38 @@ def test_session_reads_divider(tmp_path):
     ["alter rmissing=5", "op"],
     ["let half = v(out) /"],
 ])
-def test_session_command_error_raises(tmp_path, commands):
-    with Session(CASES / "session_divider.sp", cwd=tmp_path, timeout=30) as session:
+def test_simulator_command_error_raises(tmp_path, commands):
+    with Simulator(CASES / "pipe_divider.sp", cwd=tmp_path, timeout=30) as simulator:
         with pytest.raises(SpiceError):
-            session.run(commands)
+            simulator.run(commands)
 
-        assert read_value(session.run(["op", "print v(out)"]), "v(out)") == pytest.approx(0.25, abs=1e-9)
+        assert read_value(simulator.run(["op", "print v(out)"]), "v(out)") == pytest.approx(0.25, abs=1e-9)
 
 
 # ngspice 45 only warns about a missing vector, so the batch comes back
 # and the reader raises.
-def test_session_missing_vector_raises(tmp_path):
-    with Session(CASES / "session_divider.sp", cwd=tmp_path, timeout=30) as session:
-        text = session.run(["op", "print v(nowhere)"])
+def test_simulator_missing_vector_raises(tmp_path):
+    with Simulator(CASES / "pipe_divider.sp", cwd=tmp_path, timeout=30) as simulator:
+        text = simulator.run(["op", "print v(nowhere)"])
 
         with pytest.raises(SpiceError, match="found 0"):
             read_value(text, "v(nowhere)")
 
 
-@pytest.mark.parametrize("case", ["session_unknown_cell", "session_missing_include"])
-def test_session_deck_error_raises(tmp_path, case):
+@pytest.mark.parametrize("case", ["pipe_unknown_cell", "pipe_missing_include"])
+def test_simulator_deck_error_raises(tmp_path, case):
     with pytest.raises(SpiceError):
-        Session(CASES / f"{case}.sp", cwd=tmp_path, timeout=30)
+        Simulator(CASES / f"{case}.sp", cwd=tmp_path, timeout=30)
 
 
-# Fails at present. Session.__init__ raises without closing ngspice, and
+# Fails at present. Simulator.__init__ raises without closing ngspice, and
 # the reader thread holds the Popen object, so the process waits on its
 # input until Python exits. The test ends what it finds.
-def test_session_deck_error_ends_process(tmp_path):
+def test_simulator_deck_error_ends_process(tmp_path):
     before = set(ngspice_children())
 
     with pytest.raises(SpiceError):
-        Session(CASES / "session_unknown_cell.sp", cwd=tmp_path, timeout=30)
+        Simulator(CASES / "pipe_unknown_cell.sp", cwd=tmp_path, timeout=30)
 
     deadline = time.monotonic() + 2
     left = set(ngspice_children()) - before

@@ -21,16 +21,16 @@ gdiff  0     first inp   inn   1
 rfirst first 0     3k
 cfirst first 0     26.526n
 
-* Two lead sections, each a zero at 20 MHz and a pole at 200 MHz with its
+* Two zero-pole sections, each a zero at 20 MHz and a pole at 200 MHz with its
 * loss of 10 made up, bring the gain back above 0 dB. The first falling
 * crossing is then not the only one.
 ebuf1  a1    0     first 0     1
-rlead1 a1    b1    9k
-clead1 a1    b1    0.8842p
+rboost1 a1    b1    9k
+cboost1 a1    b1    0.8842p
 rtail1 b1    0     1k
 ebuf2  a2    0     b1    0     10
-rlead2 a2    b2    9k
-clead2 a2    b2    0.8842p
+rboost2 a2    b2    9k
+cboost2 a2    b2    0.8842p
 rtail2 b2    0     1k
 
 * common-mode gain of 0.05 added at the output

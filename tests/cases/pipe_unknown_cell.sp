@@ -1,13 +1,11 @@
-* session_divider: divider from a source raised by step
+* pipe_unknown_cell: instance of a subcircuit that is not defined
 * ----------------------------------------------------------------------
-* session_divider.sp  divider of 1/4 for the pipe-mode session
+* pipe_unknown_cell.sp  deck that ngspice rejects on loading
 * ----------------------------------------------------------------------
 
-.param step=0
-
-vin    in    0     {1 + step}
+vin    in    0     1
 rtop   in    out   3k
-rbottom out  0     1k
+xmissing out 0     missing_cell
 
 .control
 set num_threads=1

@@ -1,11 +1,13 @@
-* session_unknown_cell: instance of a subcircuit that is not defined
+* pipe_divider: divider from a source raised by step
 * ----------------------------------------------------------------------
-* session_unknown_cell.sp  deck that ngspice rejects on loading
+* pipe_divider.sp  divider of 1/4 for the pipe-mode simulator
 * ----------------------------------------------------------------------
 
-vin    in    0     1
+.param step=0
+
+vin    in    0     {1 + step}
 rtop   in    out   3k
-xmissing out 0     missing_cell
+rbottom out  0     1k
 
 .control
 set num_threads=1

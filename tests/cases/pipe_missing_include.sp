@@ -1,6 +1,6 @@
-* session_missing_include: include file that does not exist
+* pipe_missing_include: include file that does not exist
 * ----------------------------------------------------------------------
-* session_missing_include.sp  deck whose include is missing
+* pipe_missing_include.sp  deck whose include is missing
 * ----------------------------------------------------------------------
 
 .include missing_netlist.spice
