@@ -36,12 +36,16 @@ cwire  vout  0     100f
 * the transmission gate connects it to vout from 70 us to 90 us, and the
 * sample is then held. Low-VT devices keep the PMOS conducting at 1.1 V
 * with a 1.62 V supply.
-vreset reset 0     pwl(0 0 5u {vdd} 69.9u {vdd} 69.91u 0)
+* switch drives from the SAR's logic, 10 ns edges through 1 kohm
+vreset resets 0    pwl(0 0 5u {vdd} 69.9u {vdd} 69.91u 0)
+rreset resets reset 1k
 vpre   pre   0     0.2
 xsr    plate reset pre  0     sky130_fd_pr__nfet_01v8     w=10 l=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-vsn    sn    0     pwl(0 0 70u 0 70.01u {vdd} 90u {vdd} 90.01u 0)
-vsp    sp    0     pwl(0 0 5u {vdd} 70u {vdd} 70.01u 0 90u 0 90.01u {vdd})
+vsn    sns   0     pwl(0 0 70u 0 70.01u {vdd} 90u {vdd} 90.01u 0)
+rsn    sns   sn    1k
+vsp    sps   0     pwl(0 0 5u {vdd} 70u {vdd} 70.01u 0 90u 0 90.01u {vdd})
+rsp    sps   sp    1k
 xtgn   vout  sn    plate 0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtgp   vout  sp    plate vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35
