@@ -104,6 +104,13 @@ BIAS_MIRROR = (
 # amp_input
 # ----------------------------------------------------------------------
 
+def degeneration(name, top, side):
+    nodes = [top, f"{top}1", f"{top}2", "vss"]
+    return [res(f"{name}{index}", 2, 30, nodes[index], nodes[index + 1], "vss",
+                f"{side}, 5 kohm of 15 kohm, gm R near 3")
+            for index in range(3)]
+
+
 AMP_INPUT = (
     [("vdd", "iopin"), ("vss", "iopin"), ("vbp", "ipin"), ("inp", "ipin"),
      ("inn", "ipin"), ("out1", "opin"), ("load_a", "opin")],
@@ -118,19 +125,9 @@ AMP_INPUT = (
             "lvt mirror diode, VGS low for headroom", count=2),
         fet("MN2", "nfet_01v8_lvt", 8, 2, "out1", "load_a", "sb", "vss",
             "mirror output, 1:1 with MN1", count=2),
-        res("RA0", 2, 30, "sa", "sa1", "vss",
-            "degeneration, 5 kohm unit"),
-        res("RA1", 2, 30, "sa1", "sa2", "vss",
-            "degeneration, 5 kohm unit"),
-        res("RA2", 2, 30, "sa2", "vss", "vss",
-            "degeneration, 15 kohm in all"),
-        res("RB0", 2, 30, "sb", "sb1", "vss",
-            "degeneration, matches RA0"),
-        res("RB1", 2, 30, "sb1", "sb2", "vss",
-            "degeneration, matches RA1"),
-        res("RB2", 2, 30, "sb2", "vss", "vss",
-            "degeneration, matches RA2"),
-    ],
+    ]
+    + degeneration("RA", "sa", "diode side")
+    + degeneration("RB", "sb", "output side"),
 )
 
 
