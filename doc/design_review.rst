@@ -120,6 +120,10 @@ where another run is named.
      - channel settling at every corner
      - 1.51 us worst (ss_hot)
 
+The degenerated mirror of R5 and the buffer's gm_cb of 2.7 gm1 differ from
+the reviewed plan. They were chosen on the runs given in doc/failures.rst
+(notes 2, 4 and 12) and have not had a review of their own.
+
 For S2, the slow PMOS of the failing case did not appear at this sizing.
 A standard-VT gate of 10/0.15 um devices, run once at ss_cold, settled the
 plate in 1.26 us. The low-VT gate is kept for its margin at 1.62 V.
