@@ -8,18 +8,31 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias_mirror amp_input amp_output trim_dac feedback_network
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN    := amp_input trim_dac
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, and
 # drops runs that start together unless undo is kept in memory
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGIC    := magic -dnull -noconsole \
+            -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist schematics check-schematics test typical pair-op op-point clean
+.PHONY: all netlist layout schematics check-schematics test typical sim crossings pair-op op-point clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# each script draws its cell and writes CELL.gds in the folder it runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && $(MAGIC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
+	@test -s $@ || { echo "layout of $* was not written, see $(@D)/$*.log" >&2; exit 1; }
 
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -49,6 +62,19 @@ typical: netlist
 	for bench in openloop unity_loop channel_loop noise power channel trim; do \
 	  signoff sim signoff/preamp.toml $$bench --corner tt || exit 1; \
 	done
+
+# one bench at one corner, for example BENCH=openloop CORNER=ss_cold
+BENCH  ?= openloop
+CORNER ?= tt
+sim: netlist layout
+	signoff sim signoff/preamp.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the corners that CI leaves out
+CROSSINGS := ff_1v62_hot_low,ss_1v62_cold_low,ff_1v98_cold_high,fs_1v62_hot_high,fs_1v98_hot_low,fs_1v98_cold_low,sf_1v62_hot_high,sf_1v98_hot_low,sf_1v98_cold_low
+crossings: netlist layout
+	signoff sim crossings/crossings.toml openloop unity_loop channel_loop noise channel \
+	  --corner $(CROSSINGS) --out build/signoff/crossings
+	cat build/signoff/crossings/spec/table.md
 
 # one pair device at ss, 1.62 V and 0 C, the headroom check made before sizing
 pair-op:

@@ -32,14 +32,14 @@ xdut   vdd vss iref ref vin vout vout trim0 trim1 trim2 trim3 trim4 trim5
 * estimated wire from the output pad to the sampling switch
 cwire  vout  0     100f
 
-* The SAR's 10 pF rests at 0.2 V through its reset switch until 69.9 us,
+* The SAR's 10 pF rests at 0 V through its reset switch until 69.9 us,
 * the transmission gate connects it to vout from 70 us to 90 us, and the
 * sample is then held. Low-VT devices keep the PMOS conducting at 1.1 V
 * with a 1.62 V supply.
 * switch drives from the SAR's logic, 10 ns edges through 1 kohm
 vreset resets 0    pwl(0 0 5u {vdd} 69.9u {vdd} 69.91u 0)
 rreset resets reset 1k
-vpre   pre   0     0.2
+vpre   pre   0     0
 xsr    plate reset pre  0     sky130_fd_pr__nfet_01v8     w=10 l=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 vsn    sns   0     pwl(0 0 70u 0 70.01u {vdd} 90u {vdd} 90.01u 0)
@@ -53,5 +53,6 @@ xtgp   vout  sp    plate vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35
 csample plate 0    10p
 
 .include channel_measure.inc
+.include buffer_node_measure.inc
 
 .end

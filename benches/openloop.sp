@@ -29,6 +29,19 @@ xamp     vdd vss vbp vbn vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
 xnetwork vout fb ref vss  feedback_network
 cload    vout  0   10p
 
+* Replicas of the two pair devices on the pair's own terminal voltages
+* give their saturation voltages, since the extracted pair has other
+* device names. They must keep the pair's size.
+ereps  reps  0     xamp.xinput.tail 0 1
+erepg1 repg1 0     vin   0     1
+erepd1 repd1 0     xamp.out1 0 1
+erepg2 repg2 0     inn   0     1
+erepd2 repd2 0     xamp.load_a 0 1
+xrep1  repd1 repg1 reps  reps  sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=20
++      ad=29 as=31.9 pd=205.8 ps=226.4
+xrep2  repd2 repg2 reps  reps  sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=20
++      ad=29 as=31.9 pd=205.8 ps=226.4
+
 * The loop is closed at DC through 1 GH and held open above a few uHz by
 * 1 F. vcm drives the foot of the 1 F, so a second run with it at ac 1
 * gives the common-mode gain.

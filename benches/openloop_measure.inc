@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* openloop_measure.inc  open-loop gain, UGB, CMRR and tail headroom
+* openloop_measure.inc  open-loop gain, UGB, CMRR and headroom
 * ----------------------------------------------------------------------
 
 .control
@@ -11,6 +11,19 @@ if headroom_mv > -1e9
   echo "tail_headroom_mv = $&headroom_mv"
 else
   echo "Error: no tail voltage or vbp diode to read the headroom from"
+end
+
+* pair margin, the smaller of the two sides
+let pair_mv = -1e9
+let vsd_out = v(xamp.xinput.tail) - v(xamp.out1)
+let vsd_load = v(xamp.xinput.tail) - v(xamp.load_a)
+let margin_out = vsd_out - @m.xrep1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_load = vsd_load - @m.xrep2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_mv = 1000 * min(margin_out, margin_load)
+if pair_mv > -1e9
+  echo "pair_headroom_mv = $&pair_mv"
+else
+  echo "Error: no pair voltages to read the pair headroom from"
 end
 
 ac dec 20 0.1 1g

@@ -58,9 +58,14 @@ def fet(name, model, w, l, d, g, s, b, reason, nf=1, count=1):
                   {"D": d, "G": g, "S": s, "B": b}, reason, count)
 
 
+# res_high_po is drawn only at these widths, each a kit device of its own
+RES_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
 def res(name, w, l, p, m, b, reason):
-    params = f"W={w}\nL={l}\nmodel=res_high_po\nspiceprefix=X\nmult=1"
-    return Device(name, "res", f"{PDK}/res_high_po.sym", params,
+    model = f"res_high_po_{RES_WIDTHS[w]}"
+    params = f"L={l}\nmodel={model}\nspiceprefix=X\nmult=1"
+    return Device(name, "res", f"{PDK}/{model}.sym", params,
                   {"P": p, "M": m, "B": b}, reason)
 
 
@@ -92,8 +97,8 @@ BIAS_MIRROR = (
             "vbn diode, upper half of a sink unit", count=5),
         fet("MN7", "nfet_01v8", 16, 20, "vbn_mid", "vbn", "vss", "vss",
             "vbn diode, lower half, L40 for flicker", count=5),
-        fet("MN8", "nfet_01v8", 0.7, 4, "vbt", "iref", "vss", "vss",
-            "0.73 uA, 11 nA per DAC unit"),
+        fet("MN8", "nfet_01v8", 0.9, 4, "vbt", "iref", "vss", "vss",
+            "0.94 uA, 15 nA per DAC unit"),
         fet("MPT", "pfet_01v8", 1, 8, "vbt", "vbt", "vdd", "vdd",
             "vbt diode, 64 DAC units", count=64),
     ],
@@ -104,11 +109,11 @@ BIAS_MIRROR = (
 # amp_input
 # ----------------------------------------------------------------------
 
-def degeneration(name, top, side):
-    nodes = [top, f"{top}1", f"{top}2", "vss"]
-    return [res(f"{name}{index}", 2, 30, nodes[index], nodes[index + 1], "vss",
-                f"{side}, 5 kohm of 15 kohm, gm R near 3")
-            for index in range(3)]
+def degeneration(name, top, side, units=2, length=42.3):
+    nodes = [top] + [f"{top}{index}" for index in range(1, units)] + ["vss"]
+    return [res(f"{name}{index}", 2.85, length, nodes[index], nodes[index + 1], "vss",
+                f"{side}, 5 kohm of 10 kohm, gm R near 1.5")
+            for index in range(units)]
 
 
 AMP_INPUT = (
@@ -116,14 +121,14 @@ AMP_INPUT = (
      ("inn", "ipin"), ("out1", "opin"), ("load_a", "opin")],
     [
         fet("MP0", "pfet_01v8", 20, 4, "tail", "vbp", "vdd", "vdd",
-            "tail, 20 uA in 4 units", count=4),
+            "tail, 25 uA in 5 units", count=5),
         fet("MP1", "pfet_01v8_lvt", 200, 4, "out1", "inp", "tail", "tail",
             "800 um2 for A_VT, weak inversion", nf=20),
         fet("MP2", "pfet_01v8_lvt", 200, 4, "load_a", "inn", "tail", "tail",
             "matches MP1, well on the source", nf=20),
-        fet("MN1", "nfet_01v8_lvt", 8, 2, "load_a", "load_a", "sa", "vss",
+        fet("MN1", "nfet_01v8_lvt", 12, 2, "load_a", "load_a", "sa", "vss",
             "lvt mirror diode, VGS low for headroom", count=2),
-        fet("MN2", "nfet_01v8_lvt", 8, 2, "out1", "load_a", "sb", "vss",
+        fet("MN2", "nfet_01v8_lvt", 12, 2, "out1", "load_a", "sb", "vss",
             "mirror output, 1:1 with MN1", count=2),
     ]
     + degeneration("RA", "sa", "diode side")
@@ -139,12 +144,12 @@ AMP_OUTPUT = (
     [("vdd", "iopin"), ("vss", "iopin"), ("vbp", "ipin"), ("vbn", "ipin"),
      ("out1", "ipin"), ("vout", "opin")],
     [
-        fet("M6", "nfet_01v8", 6, 1, "vout", "out1", "vss", "vss",
-            "VGS6 sets out1 near load_a", count=6),
+        fet("M6", "nfet_01v8", 7, 1, "vout", "out1", "vss", "vss",
+            "VGS6 sets out1 near load_a", count=8),
         fet("M7", "pfet_01v8", 20, 4, "vout", "vbp", "vdd", "vdd",
             "90 uA, L4 for output gain", count=18),
-        cap("CC", 44, 44, "x", "vout",
-            "3.9 pF, UGB = gm1/(2 pi Cc)"),
+        cap("CC", 47, 47, "x", "vout",
+            "4.4 pF, UGB = gm1/(2 pi Cc)"),
         fet("MB", "pfet_01v8", 20, 0.5, "out1", "vss", "x", "x",
             "common-gate buffer, wide for gm_cb", count=5),
         fet("MS", "pfet_01v8", 80, 16, "x", "vbp", "vdd", "vdd",
@@ -199,8 +204,8 @@ def feedback_devices():
     for index in range(10):
         reason = ("one of nine units, sense to fb" if index < 9
                   else "one unit, fb to ref, gain 10")
-        devices.append(res(f"R{index}", 1, 30, nodes[index], nodes[index + 1],
-                           "vss", f"{reason}, 10 kohm"))
+        devices.append(res(f"R{index}", 2.85, 174, nodes[index], nodes[index + 1],
+                           "vss", f"{reason}, 20 kohm"))
     return devices
 
 

@@ -280,3 +280,29 @@ def test_openloop_tail_headroom(tmp_path):
 
     assert 0 < vdsat < 0.5
     assert read_value(text, "tail_headroom_mv") == pytest.approx(headroom, abs=0.01)
+
+
+# The pair margin is the smaller side's VSD less its own replica's vdsat,
+# so each case puts the tighter side on the other device.
+PAIR_SIDES = [
+    ("openloop_pair_out",  "xrep1", 0.15),
+    ("openloop_pair_load", "xrep2", 0.15),
+]
+
+
+@pytest.mark.parametrize("case, tight, vsd", PAIR_SIDES)
+def test_openloop_pair_headroom(tmp_path, case, tight, vsd):
+    assert KIT.is_file(), f"the sky130A PDK is missing: {KIT}"
+    text = simulate(tmp_path, "openloop_measure.inc", case, kit=True)
+
+    vdsat = read_value(text, f"@m.{tight}.msky130_fd_pr__pfet_01v8_lvt[vdsat]")
+
+    assert 0 < vdsat < 0.3
+    assert read_value(text, "pair_headroom_mv") == pytest.approx(1000 * (vsd - vdsat), abs=0.01)
+
+
+def test_openloop_pair_headroom_without_replicas(tmp_path):
+    text = simulate(tmp_path, "openloop_measure.inc", "openloop_amp")
+
+    assert not printed(text, "pair_headroom_mv")
+    assert has_error(text)

@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------
+# test_core_measures.py  core cell measurement includes on known signals
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from preamp.ngspice import read_value
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES   = Path(__file__).resolve().parent / "cases"
+
+UNIT    = 10e-9                # A, unit current of dac_binary
+GM      = 120                  # uS, ideal stage of the pair_gm cases
+
+
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+def simulate(tmp_path, include, *cases):
+    """Output of one batch run of the case decks ahead of a bench include."""
+    lines = [f"* {cases[0]} with {include}",
+             ".control", "set num_threads=1", ".endc"]
+    lines += [f".include {CASES / case}.sp" for case in cases]
+    lines += [f".include {BENCHES / include}", ".end"]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    # HOME points at the empty run folder to keep a user's .spiceinit out
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=tmp_path, text=True, timeout=120,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        env=dict(os.environ, HOME=str(tmp_path)))
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+def printed(text, name):
+    return re.search(rf"^\s*{re.escape(name)}\s*=", text, re.MULTILINE) is not None
+
+
+def has_error(text):
+    return re.search(r"^\s*Error", text, re.MULTILINE) is not None
+
+
+def dac_output(code, extras):
+    """i(trim_b) - i(trim_a) of dac_binary with extra steps at given codes."""
+    output = sum(UNIT * 2**bit * (1 if code >> bit & 1 else -1) for bit in range(6))
+    for threshold, amount in extras:
+        output += amount if code >= threshold else -amount
+    return output
+
+
+def dac_figures(extras):
+    """Mean step in nA, largest |DNL| and the code that the worst step reaches."""
+    outputs = [dac_output(code, extras) for code in range(64)]
+    steps = [upper - lower for lower, upper in zip(outputs, outputs[1:])]
+    mean = (outputs[-1] - outputs[0]) / 63
+    errors = [abs(step / mean - 1) for step in steps]
+    worst = max(errors)
+    return mean * 1e9, worst, errors.index(worst) + 1
+
+
+# ----------------------------------------------------------------------
+# Trim DAC
+# ----------------------------------------------------------------------
+
+def test_dac_ideal(tmp_path):
+    text = simulate(tmp_path, "dac_measure.inc", "dac_binary")
+
+    assert not has_error(text)
+    assert read_value(text, "lsb_na") == pytest.approx(2 * UNIT * 1e9, rel=1e-5)
+    assert read_value(text, "dnl_lsb") == pytest.approx(0, abs=1e-6)
+
+
+# case, extra steps as (code, amount moved to trim_b), code of the worst step
+STEPS = [
+    ("dac_wide_early", [(3, 3e-9), (60, 1e-9)],  3),
+    ("dac_wide_late",  [(3, 1e-9), (60, 3e-9)],  60),
+    ("dac_short",      [(10, 2e-9), (40, -4e-9)], 40),
+    ("dac_heavy_msb",  [(32, 5e-9)],             32),
+]
+
+
+@pytest.mark.parametrize("case, extras, worst", STEPS)
+def test_dac_worst_step(tmp_path, case, extras, worst):
+    lsb, dnl, code = dac_figures(extras)
+    assert code == worst
+    assert 0.25 < dnl < 1
+
+    text = simulate(tmp_path, "dac_measure.inc", "dac_binary", case)
+
+    assert not has_error(text)
+    assert read_value(text, "lsb_na") == pytest.approx(lsb, rel=1e-5)
+    assert read_value(text, "dnl_lsb") == pytest.approx(dnl, abs=1e-5)
+    assert read_value(text, "dnl_code") == worst
+
+
+def test_dac_wrong_sign(tmp_path):
+    text = simulate(tmp_path, "dac_measure.inc", "dac_reversed_bit")
+
+    assert has_error(text)
+    assert "from code 3 to 4 has the wrong sign" in text
+    assert not printed(text, "dnl_lsb")
+    assert not printed(text, "lsb_na")
+
+
+def test_dac_output_not_held(tmp_path):
+    text = simulate(tmp_path, "dac_measure.inc", "dac_unheld")
+
+    assert has_error(text)
+    assert not printed(text, "dnl_lsb")
+    assert not printed(text, "lsb_na")
+
+
+# ----------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------
+
+# case, gm1 at 1 kHz in uS
+STAGES = [
+    ("pair_gm_flat",     GM),
+    ("pair_gm_pole",     GM / (1 + (1e3 / 10e3) ** 2)),
+    ("pair_gm_reversed", -GM),
+]
+
+
+@pytest.mark.parametrize("case, gm", STAGES)
+def test_pair_gm_known(tmp_path, case, gm):
+    text = simulate(tmp_path, "pair_gm_measure.inc", "pair_gm_bench", case)
+
+    assert not has_error(text)
+    assert read_value(text, "gm1_us") == pytest.approx(gm, rel=1e-5)
+    assert read_value(text, "tail_ua") == pytest.approx(20, rel=1e-6)
+    assert read_value(text, "load_a_v") == pytest.approx(0.7, rel=1e-6)
+    assert read_value(text, "out1_dc_na") == pytest.approx(30, rel=1e-5)
+    assert read_value(text, "gm_over_id") == pytest.approx(gm / 10, rel=1e-5)
+
+
+def test_pair_gm_output_not_held(tmp_path):
+    text = simulate(tmp_path, "pair_gm_measure.inc", "pair_gm_unheld")
+
+    assert has_error(text)
+    assert not printed(text, "gm1_us")
+    assert not printed(text, "gm_over_id")
