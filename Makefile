@@ -11,6 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN    := amp_input trim_dac
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, and
 # drops runs that start together unless undo is kept in memory
@@ -19,13 +20,17 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 MAGIC    := magic -dnull -noconsole \
             -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout schematics check-schematics test typical sim crossings pair-op op-point clean
+.PHONY: all netlist layout pictures schematics check-schematics test typical sim crossings pair-op op-point clean
 
 all: netlist layout
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
+
+# the layout pictures in doc/
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/pictures.py
 
 # each script draws its cell and writes CELL.gds in the folder it runs in
 build/layout/%.gds: layout/%.tcl
@@ -51,12 +56,18 @@ check-schematics:
 	  cmp -s $$file cells/$$(basename $$file) || { echo "cells/$$(basename $$file) differs from cells/draw.py" >&2; exit 1; }; \
 	done
 
-test: check-schematics netlist
+test: check-schematics netlist layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	  echo; echo "$$table:"; cat $$table || exit 1; \
+	done
+	@echo; echo "signoff/pending:"; cat signoff/pending
 
 typical: netlist
 	for bench in openloop unity_loop channel_loop noise power channel trim; do \

@@ -7,7 +7,7 @@
 * half the 20 uA tail into one pair device, gate at the highest input
 vdd    vdd   0     1.62
 vg     g     0     0.65
-itail  vdd   s     10u
+itail  vdd   s     12.5u
 vd     d     0     0.75
 xpair  d g s s sky130_fd_pr__pfet_01v8_lvt l=4 w=200 nf=20
 +      ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0.0015 nrs=0.0015

@@ -23,7 +23,7 @@ A 6-bit current DAC steers 63 unit currents between the two sides of the
 mirror. Each bit's weight goes to trim_a (the diode side) while the bit is
 0 and to trim_b (out1) while it is 1, so the total DAC current is the same
 at every code and a higher code lowers vout. The feedback network is ten
-equal res_high_po units, nine from sense to fb and one from fb to ref.
+equal res_high_po_2p85 units, nine from sense to fb and one from fb to ref.
 
 The bias mirror takes the bench current (5 uA into iref) and makes three
 bias lines: vbp for every PMOS source, vbn for the buffer sink and vbt for
@@ -59,7 +59,9 @@ and the channel bench holds vout to within 2 mV while the switch is open
 ========
 
 The sizes follow from the budgets below, at tt, 1.8 V and 27 C. Each leaf
-schematic carries the reason for each size beside the device.
+schematic carries the reason for each size beside the device. Figures
+quoted from `make op-point` and `make pair-op` are schematic operating
+points, and figures quoted from `signoff sim` name the bench and corner.
 
 3.1 Input pair
 --------------
@@ -69,16 +71,22 @@ pfet_01v8_lvt, a 200/4 um device (800 um2) gives
 
     sigma(VT) = A_VT / sqrt(W L) = 0.39 mV per device, 0.54 mV for the pair.
 
-At 10 uA per side the device sits near weak inversion (gm/I = 14), so
-gm1 = 141 uS. The wide, short device (W/L = 50) keeps VSG, and with it
-the tail voltage, low.
+The tail carries 25 uA in five 20/4 um units. At 12.6 uA per side the
+device sits near weak inversion, with gm1 = 167 uS and VSG = 0.541 V
+(`make op-point`). The wide, short device keeps VSG, and with it the tail
+voltage, low.
 
-R1 was checked first, with one operating point of a pair device at ss,
-1.62 V and 0 C, the gate at 0.65 V. Before sizing, a 100/5 um device at
-8 uA put its source at 1.354 V, which left the tail 0.27 V of VSD, with
-VT = 0.595 V and gm = 103 uS. A 20/4 um device left only 0.136 V. The same
-check on the final 200/4 um device at 10 uA (`make pair-op`) gives
-VSG = 0.653 V, VT = 0.592 V and gm = 153 uS, and leaves the tail 0.317 V.
+R1 is checked with one operating point of a pair device at ss, 1.62 V and
+0 C, the gate at 0.65 V. The 200/4 um device at 12.5 uA (`make pair-op`)
+gives VSG = 0.668 V, VT = 0.592 V and gm = 182 uS, and leaves the tail
+0.302 V.
+
+The pair's own margin is tightest at the kit's fs corner, where the
+pfet_01v8_lvt is at its fast extreme and the NMOS mirror and M6 at their
+slow one. The openloop bench prints the smaller side's VSD less its
+saturation voltage (pair_headroom_mv), and the project row pair_headroom
+holds it to 80 mV at every corner. It reads 215 mV at ff_hot and 97 mV at
+fs, 1.62 V, 70 C with high passives (section 1 of doc/crossings.rst).
 
 3.2 Mirror load
 ---------------
@@ -86,48 +94,48 @@ VSG = 0.653 V, VT = 0.592 V and gm = 153 uS, and leaves the tail 0.317 V.
 NMOS flicker noise dominates the input noise of a plain mirror, and the
 large devices that quieten it put a pole-zero doublet near the unity-gain
 frequency (R5). The mirror is therefore degenerated. Each side is a
-nfet_01v8_lvt pair of 8/2 um units over 15.2 kohm of res_high_po (three
-2/30 um units), so
+nfet_01v8_lvt pair of 12/2 um units over two res_high_po_2p85 units of
+42.3 um (10.0 kohm with the kit model's 113.6 ohm per um and 130 ohm
+ends), so with gm3 = 222 uS for the two units of a side
 
-    g_eff = gm3 / (1 + gm3 R) = 1 / (R + 1/gm3) = 1 / (15.2k + 5.9k) = 47 uS,
+    g_eff = 1 / (R + 1/gm3) = 1 / (10.0k + 4.5k) = 69 uS,
 
 and the input-referred mirror noise falls by (g_eff/gm3)^2 against the
-plain mirror of the same devices. At tt the mirror gives 63% of the input
-noise power, the buffer's source, sink and replica 26% and the pair 6%
-(per-device .noise contributions of the noise bench).
+plain mirror of the same devices.
 
-The low-VT device and the degeneration together put load_a at 0.72 V,
-level with out1, which VGS6 sets. The pair devices then see equal VSD
-(0.40 V at tt), so their output conductances match and a common-mode input
-leaves out1 still. This sets the CMRR of 81.5 dB at tt. The pair keeps
-0.29 V of VSD at ff_hot.
+The low-VT device and the degeneration together put load_a at 0.676 V,
+level with out1 at 0.684 V, which VGS6 sets (`make op-point`). The pair
+devices then see nearly equal VSD, so their output conductances match and
+a common-mode input leaves out1 still. openloop at tt reads a CMRR of
+84.7 dB. The degeneration was 15.2 kohm until the pair margin at the fs
+corner was found short (section 14 of doc/failures.rst).
 
 3.3 Output stage
 ----------------
 
-M7 is 18 units of the 5 uA PMOS unit (91 uA), and M6 is six 6/1 um
-devices, so that VGS6 holds out1 near load_a. With gm6 = 1.17 mS and the
-100 kohm network in the load,
+M7 is 18 units of the 5 uA PMOS unit (91 uA), and M6 is eight 7/1 um
+devices, so that VGS6 holds out1 near load_a. With gm6 = 1.38 mS and the
+201 kohm network in the load (`make op-point`),
 
-    A2 = gm6 / (gds6 + gds7 + 1/101k) = 1.17 mS / 18.3 uS = 36 dB at tt.
+    A2 = gm6 / (gds6 + gds7 + 1/201k) = 1.38 mS / 13.8 uS = 40 dB at tt.
 
-The first stage adds about 40 dB, and A0 is 76.2 dB at tt and 70.6 dB at
-ff_hot.
+openloop reads A0 = 80.2 dB at tt and 76.2 dB at ff_hot.
 
 3.4 Compensation
 ----------------
 
-Cc is a 44 x 44 um cap_mim_m3_1 (3.9 pF), from
+Cc is a 47 x 47 um cap_mim_m3_1 (4.4 pF), from
 
-    UGB = gm1 / (2 pi Cc) = 5.6 MHz at tt, 4.9 MHz at ss_hot.
+    UGB = gm1 / (2 pi Cc) = 167 uS / (2 pi 4.4 pF) = 6.0 MHz at tt,
+
+against 5.93 MHz read by openloop at tt and 5.20 MHz at ss_hot.
 
 The common-gate buffer is five 20/0.5 um pfet_01v8 with their gate at vss,
-so x rests at their own VSG (0.98 V at tt). They carry 23 uA, and
-gm_cb = 387 uS = 2.7 gm1. That is below the 4 gm1 of the plan's budget.
-Doubling the buffer width moved the unity-gain margin by 0.12 deg or less
-at tt and ff_cold, while in the undegenerated first cut shrinking the
-mirror units from 8/8 um to 2/2 um raised it by 15 deg at ff_cold. The margin is set mainly by the mirror doublet, so
-the buffer current was not raised further.
+so x rests at their own VSG (0.983 V at tt). They carry 23 uA, and
+gm_cb = 387 uS = 2.3 gm1 (`make op-point`). That is below the 4 gm1 of the
+plan's budget. The margin is set mainly by the mirror's doublet, and the
+mirror size moves it by several degrees (sections 4 and 14 of
+doc/failures.rst), so the buffer current was not raised.
 
 3.5 Buffer bias
 ---------------
@@ -140,41 +148,51 @@ stacks (MN6, MN7). A replica at a fifth of the current cost less power,
 but its own noise reached out1 multiplied by 25 (section 1 of
 doc/failures.rst).
 
+When the sampling switch connects a plate at 0 V, vout dips and Cc
+carries the dip onto x, which is also the buffer's n-well. The channel
+bench prints the lowest x in that event (x_min_mv), and the project row
+buffer_well holds it above -300 mV, short of forward-biasing the well.
+It reads -27 mV at ff_hot.
+
 3.6 Trim DAC
 ------------
 
-The DAC units are 1/8 um pfet_01v8 at 11 nA (vbt, 64 units in the
-diode). One step moves 2 Iu at out1, so the input-referred step is
+The DAC units are 1/8 um pfet_01v8 at 14.7 nA (vbt, 64 units in the
+diode, `make op-point`). One step moves 2 Iu at out1, so the input-referred
+step is
 
-    LSB = 2 Iu / gm1 = 0.16 mV,
+    LSB = 2 Iu / gm1 = 29.4 nA / 167 uS = 0.18 mV,
 
-and the half-range is 31.5 LSB, about 5 mV. The residual after the
+and the half-range is 31.5 LSB, about 5.5 mV. The residual after the
 bracketing search is LSB/2 plus DNL.
 
 3.7 Feedback network
 --------------------
 
-Each unit is res_high_po 1/30 um (about 10.1 kohm at tt). The network
-loads vout with 101 kohm and presents 9.1 kohm at fb. The gain is set by
-the unit count, 10 with the reference's 10 ohm source.
+Each unit is res_high_po_2p85 of 174 um, 20.0 kohm from the kit model's
+sheet and end resistances. The network loads vout with 200 kohm and
+presents 18 kohm at fb. The gain is set by the unit count, 10 with the
+reference's 10 ohm source. The wide units keep the gain's spread over
+mismatch small, and the project row gain_spread holds its 3 sigma within
+9.9 to 10.1 over the trim bench's 20 samples.
 
 4 Operating point
 =================
 
 The following figures are the channel at rest at tt on the schematic, from
-`make op-point`. Supply current is 170 uA, 0.306 mW.
+`make op-point`. Supply current is 175 uA, 0.316 mW.
 
 =========== ======= ======= ======= ======= ===================
 Device      Id (uA) gm (uS) VGS (V) VDS (V) Vdsat (V)
 =========== ======= ======= ======= ======= ===================
-MP1 (pair)  10.1    141     0.525   0.407   0.098
-MN1 unit    5.25    84.5    0.562   0.562   0.097
-M6 unit     15.2    195     0.717   0.596   0.134
-M7 unit     5.08    53.1    1.201   1.208   0.158
-MB unit     4.67    77.4    0.983   0.265   0.076
-MS unit     4.67    49.9    1.201   0.816   0.150
-MK unit     4.66    41.7    0.761   0.636   0.198
-MU unit     0.0114  0.19    0.951   0.873   0.067
+MP1 (pair)  12.6    167     0.541   0.457   0.107
+MN1 unit    6.56    111     0.546   0.546   0.091
+M6 unit     11.4    172     0.684   0.597   0.114
+M7 unit     5.08    53.1    1.201   1.203   0.158
+MB unit     4.67    77.4    0.983   0.299   0.076
+MS unit     4.67    49.9    1.201   0.817   0.150
+MK unit     4.66    41.7    0.761   0.602   0.198
+MU unit     0.0147  0.24    0.966   0.862   0.072
 =========== ======= ======= ======= ======= ===================
 
 Magnitudes are given for PMOS devices.
@@ -193,6 +211,6 @@ Quantity       0.25 um design autumn-preamp    Reason
 Supply         2.5 V          1.8 V (1.62 min) SKY130 core devices
 Input pair     2.5/0.5 um     200/4 um lvt     offset (A_VT), headroom at 1.62 V (R1)
 Lengths        0.5 um         0.5 to 20 um     set per role: flicker, matching, gain
-Cc / CL        0.2            0.39             Cc from UGB = gm1/(2 pi Cc), not the Miller rule
+Cc / CL        0.2            0.44             Cc from UGB = gm1/(2 pi Cc), not the Miller rule
 Mirror         plain          degenerated lvt  flicker against the mirror doublet (R5)
 ============== ============== ================ ===========================================

@@ -148,7 +148,7 @@ Fix: both includes test the measure and print an Error line in place of
 the figure.
 
 12 Common-mode rejection
-=======================
+========================
 
 Seen: cmrr_db of 56.3 at tt (openloop) against the 80 dB stretch row.
 
@@ -176,3 +176,84 @@ that the opening switch injects into the held plate at 90 us crossed the
 
 Fix: the search ends when the switch opens, at 90 us. A test deck with a
 disturbance of the held plate covers it (tests/cases/channel_hold.sp).
+
+14 Pair margin at the kit's fs corner
+=====================================
+
+Seen: at fs, 1.62 V, 70 C with high passives, the pair kept 34 mV of VSD
+above its saturation voltage, and openloop read A0 = 60.9 dB, a UGB of
+3.81 MHz and a CMRR of 27 dB (`signoff sim crossings/crossings.toml
+openloop --corner fs_1v62_hot_high`). The tail headroom row read 536 mV
+there and saw nothing.
+
+Cause: the kit's fs set is the fast extreme of pfet_01v8_lvt and the slow
+one of the NMOS. The pair's VSG fell to 0.32 V while load_a stayed at
+0.76 V (the lvt mirror's VGS plus 0.15 V across the degeneration at high
+resistance), and out1 followed it through VGS6.
+
+Tried, each at that corner on the schematic:
+
+1. A 100/8 um pair of the same area raised VSG and gave 99 mV and 70.5 dB,
+   but gm1 fell by a third, the UGB at tt fell to 3.78 MHz, and the tail
+   headroom at ss_cold fell to 101 mV. 140/6 and 160/5 um gave 71 and
+   55 mV.
+2. A 25 uA tail, 10 kohm of degeneration, a 160/5 um pair and 20 kohm
+   feedback units gave 91 mV, 68.5 dB and 4.34 MHz, but the unity-gain
+   margin fell to 60.6 deg at ff_cold and 59.6 deg at fs, 1.98 V, 0 C, and
+   the noise rose to 5.48 uVrms at ff_hot. The 160/5 um pair alone cost
+   3 deg at ff_cold (section 15).
+3. The 200/4 um pair kept, with the 25 uA tail, 10 kohm of degeneration,
+   wider 12/2 um mirror units and eight 7/1 um M6 units, so that load_a
+   and out1 both sit lower.
+
+Fix: attempt 3, with Cc raised to 4.4 pF and the feedback units to
+20 kohm for second-stage gain. At that corner the pair keeps 97 mV, A0 is
+70.3 dB and the UGB 4.47 MHz. The project row pair_headroom (80 mV) now
+holds the margin at every corner, and doc/crossings.rst gives every
+crossing.
+
+15 Longer input pair and phase margin
+=====================================
+
+Seen: a 160/5 um pair in place of the 200/4 um one cut the unity-gain
+margin at ff_cold from 66.7 to 63.7 deg, although the crossover fell from
+6.27 to 5.60 MHz (`signoff sim crossings/crossings.toml unity_loop
+--corner ff_cold`, each change alone).
+
+Cause: not traced to one node. The longer device runs nearer moderate
+inversion, where its gate capacitance and the tail node's load grow.
+
+Fix: the pair stays at 200/4 um, and the pair margin comes from lower
+load_a and out1 levels (section 14).
+
+16 Resistor widths the kit cannot draw
+======================================
+
+Seen: the degeneration units (2/30 um) and the feedback units (1/30 um)
+had widths that res_high_po is not drawn at. Magic's DRC checks only the
+minimum width, so a drawn cell would have differed from its schematic
+without a DRC error.
+
+Cause: the schematic used the generic res_high_po with a free width.
+
+Fix: every resistor is a width-named kit device (res_high_po_2p85), with
+its length rescaled, and tests/test_netlists.py fails on any res_high_po
+of another width in the built netlists.
+
+17 DAC linearity at the MSB carry
+=================================
+
+Seen: over 20 mismatch samples at tt, the DAC bench read a DNL of up to
+0.68 LSB, at the step from code 31 to 32 (`signoff sim signoff/core.toml
+dac --corner tt --samples 20 --schematic`). Two samples exceeded the
+0.5 LSB first set for the row.
+
+Cause: that step sets the MSB's 32 units against the other 31, so it
+carries the mismatch of all 63 units. The 1/8 um units have a current
+sigma near 1.8%, inside the 2% of the plan's budget, and the step's sigma
+is about 8 times that.
+
+Fix: none in the circuit. The row dac_dnl holds the DAC to 1 LSB, where it
+is monotonic and the trimmed residual of LSB/2 plus DNL stays at 1.5 LSB
+(0.27 mV at a 0.18 mV LSB), inside the 0.3 mV of the trim row. The trim
+bench's trimmed offsets over the same seeds are within 0.11 mV.

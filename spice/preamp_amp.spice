@@ -9,7 +9,9 @@ xinput  vdd vss vbp inp inn out1 load_a  amp_input
 xoutput vdd vss vbp vbn out1 vout        amp_output
 xtrim   vdd vss vbt trim0 trim1 trim2 trim3 trim4 trim5 load_a out1  trim_dac
 
-* estimated wire loads, 0.1 fF/um of metal 1 and 2 plus vias
+* Estimated wire loads between the cells, 0.1 fF/um of metal 1 and 2
+* plus vias. Wiring inside amp_input and trim_dac comes from their
+* extracted layouts.
 cwout1   out1   vss  30f     $ 250 um, input mirror to M6 and the buffer
 cwload   load_a vss  15f     $ 120 um, mirror diode to the DAC
 cwvbp    vbp    vss  40f     $ 350 um, tail, M7 and the buffer source

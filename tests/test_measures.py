@@ -138,6 +138,27 @@ def test_loop_without_crossing(tmp_path, case):
 
 
 # ----------------------------------------------------------------------
+# Buffer node
+# ----------------------------------------------------------------------
+
+# Each case dips x to -100 and -250 mV inside the sampling window, in
+# either order, and to -500 mV after the switch has opened.
+@pytest.mark.parametrize("case", ["buffer_dip_late", "buffer_dip_early"])
+def test_buffer_node_lowest(tmp_path, case):
+    text = simulate(tmp_path, "buffer_node_measure.inc", case)
+
+    assert not has_error(text)
+    assert read_value(text, "x_min_mv") == pytest.approx(-250, abs=0.5)
+
+
+def test_buffer_node_missing(tmp_path):
+    text = simulate(tmp_path, "buffer_node_measure.inc", "buffer_missing")
+
+    assert not printed(text, "x_min_mv")
+    assert has_error(text)
+
+
+# ----------------------------------------------------------------------
 # Closed-loop gain and settling
 # ----------------------------------------------------------------------
 

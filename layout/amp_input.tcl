@@ -1,0 +1,330 @@
+# ----------------------------------------------------------------------
+# amp_input.tcl  input pair, tail source and mirror load
+# ----------------------------------------------------------------------
+
+# kit devices
+proc gen {type args} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
+}
+load amp_input
+set pair_lo  [gen pfet_01v8_lvt w 10 l 4 topc 1 botc 0]
+set pair_hi  [gen pfet_01v8_lvt w 10 l 4 topc 0 botc 1]
+set source   [gen pfet_01v8 w 20 l 4 topc 0 botc 1]
+set mirror   [gen nfet_01v8_lvt w 12 l 2 topc 1 botc 0]
+set resistor [gen res_high_po_2p85 l 42.3]
+units microns
+drc off
+
+# ----------------------------------------------------------------------
+# Sizes and places, um
+# ----------------------------------------------------------------------
+
+set tw    0.4                                   ;# m2 track width
+set tp    0.8                                   ;# track pitch
+set tg    0.7                                   ;# diffusion edge to first track
+set pp    5.0                                   ;# pair finger pitch
+set prow  13.0                                  ;# pair row pitch
+set sp    5.0                                   ;# tail unit pitch
+set mp    4.0                                   ;# mirror unit pitch
+set rp    3.5                                   ;# resistor pitch
+
+# generated devices: diffusion half-height, gate contact edge, S/D column
+lassign {5.0  5.435  2.145} ph pg psd           ;# pair finger
+lassign {10.0 10.435 2.145} sh sg ssd           ;# tail unit
+lassign {6.0  6.39   1.145} mh mg msd           ;# mirror unit
+set rpad  22.15                                 ;# resistor contact from its middle
+set sdw   0.115                                 ;# half width of an S/D strip
+
+# A device with a gate contact at one end only is centred on its outline,
+# so its diffusion sits off the origin by these amounts. Places below are
+# diffusion centres.
+array set shift [list $pair_lo -0.18 $pair_hi 0.18 $source 0.18 $mirror -0.155 $resistor 0]
+
+set axis      [expr {10.5*$pp}]                 ;# pair, mirror and resistors
+set y_tail    8.0                               ;# tail units
+set y_mirror  -18.5                             ;# mirror row
+set y_res     -31.0                             ;# first resistor
+set x_sb      [expr {$axis + 23.9}]             ;# sb riser right of the resistors
+set pair_ring [list -3.6 -8.3 [expr {21*$pp + 3.6}] 21.3]
+set tail_ring [list [expr {21*$pp + 6.5}] -4.2 [expr {21*$pp + 13.7 + 6*$sp}] 20.5]
+set sub_ring  [list [expr {$axis - 25}] -51.2 [expr {$axis + 25}] -10.5]
+
+# ----------------------------------------------------------------------
+# Device order
+# ----------------------------------------------------------------------
+
+# A is MP1 (inp, out1), B is MP2 (inn, load_a), D a dummy on tail
+set pair_order {
+    {D A B B A A B B A A B B A A B B A A B B A D}
+    {D B A A B B A A B B A A B B A A B B A A B D}
+}
+array set gate  {A inp  B inn}
+array set drain {A out1 B load_a}
+
+# U is a tail unit, D a dummy on vdd
+set tail_order {D U U U U U D}
+
+# A is MN1 (diode, sa), B is MN2 (out1, sb), D a dummy on vss
+set mirror_order {D A B B A D}
+array set mdrain  {A load_a B out1}
+array set msource {A sa B sb}
+
+# resistors top to bottom, with the nets at their left and right ends
+set res_order {D RA0 RB0 RB1 RA1 D}
+array set res_ends {D {vss vss} RA0 {sa1 sa} RB0 {sb1 sb} RB1 {sb1 vss} RA1 {sa1 vss}}
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                               [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %.3f $v}]
+    paint $layer
+}
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc via1 {x y} {
+    square m1 $x $y 0.16
+    square m2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+proc via2 {x y} {
+    square m2 $x $y 0.2
+    square m3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+proc place {cell name x y {orient 0}} {
+    global shift
+    set y [expr {$y - $shift($cell)}]
+    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
+    getcell $cell $orient child 0 0
+    identify $name
+}
+
+# tracks: named m2 lines, drawn once every contact on them is known
+proc track {name y} {
+    global track_y
+    set track_y($name) $y
+}
+proc contact {name x} {
+    global track_y span
+    via1 $x $track_y($name)
+    lappend span($name) $x
+}
+# m1 from a device edge to a track, with its via
+proc drop {name x y} {
+    global track_y
+    rect m1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $track_y($name)
+    contact $name $x
+}
+
+# tap ring: diffusion, contacts kept off the corners, li and m1
+proc ring {tap box} {
+    lassign $box x1 y1 x2 y2
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        foreach {layer w e} [list ${tap}subdiff 0.205 0.205 ${tap}subdiffcont 0.085 -0.3 \
+                                 locali 0.085 0.085 viali 0.085 -0.3 m1 0.145 0.145] {
+            if {$b == $d} {
+                rect $layer [expr {$a - $e}] [expr {$b - $w}] [expr {$c + $e}] [expr {$d + $w}]
+            } else {
+                rect $layer [expr {$a - $w}] [expr {$b - $e}] [expr {$c + $w}] [expr {$d + $e}]
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------
+
+# row 0 faces down to its drain tracks, row 1 up; the gates meet between
+foreach net {tail out1 load_a} k {0 1 2} {
+    track lo.$net [expr {-$ph - $tg - $k*$tp}]
+    track hi.$net [expr {$prow + $ph + $tg + $k*$tp}]
+}
+track inp [expr {($prow - $tp)/2}]
+track inn [expr {($prow + $tp)/2}]
+
+foreach row {0 1} cell [list $pair_lo $pair_hi] side {lo hi} dir {-1 1} {
+    set y [expr {$row*$prow}]
+    set edge [expr {$y + $dir*$ph}]
+    set pad [expr {$y - $dir*$pg}]
+    set i 0
+    foreach finger [lindex $pair_order $row] {
+        set x [expr {$i*$pp}]
+        place $cell MP${finger}_${row}_$i $x $y
+        if {$finger eq "D"} {
+            # one m1 sheet over source, gate and drain
+            rect m1 [expr {$x - $psd - $sdw}] [expr {$y - $pg}] [expr {$x + $psd + $sdw}] [expr {$y + $pg}]
+            drop $side.tail [expr {$x - $psd}] $edge
+        } else {
+            drop $side.tail [expr {$x - $psd}] $edge
+            drop $side.$drain($finger) [expr {$x + $psd}] $edge
+            # the rows' gate drops sit 2 um apart, so a drop to the far track
+            # never meets the other row's drop
+            drop $gate($finger) [expr {$x + $dir*1.0}] $pad
+        }
+        incr i
+    }
+}
+
+# common source: both tail tracks to the well ring
+foreach side {lo hi} {
+    contact $side.tail [lindex $pair_ring 0]
+    contact $side.tail [lindex $pair_ring 2]
+}
+ring n $pair_ring
+rect nwell {*}[lmap v $pair_ring d {-0.7 -0.7 0.7 0.7} {expr {$v + $d}}]
+
+# ----------------------------------------------------------------------
+# Tail source
+# ----------------------------------------------------------------------
+
+track t.vdd [expr {$y_tail + $sh + $tg + $tp}]
+track t.vbp [expr {$y_tail - $sg - 0.6}]
+set i 0
+foreach unit $tail_order {
+    set x [expr {[lindex $tail_ring 0] + 3.6 + $i*$sp}]
+    place $source MP0${unit}_$i $x $y_tail
+    if {$unit eq "D"} {
+        rect m1 [expr {$x - $ssd - $sdw}] [expr {$y_tail - $sg}] [expr {$x + $ssd + $sdw}] [expr {$y_tail + $sh}]
+        drop t.vdd [expr {$x - $ssd}] [expr {$y_tail + $sh}]
+    } else {
+        drop t.vdd [expr {$x - $ssd}] [expr {$y_tail + $sh}]
+        drop hi.tail [expr {$x + $ssd}] [expr {$y_tail + $sh}]
+        drop t.vbp $x [expr {$y_tail - $sg}]
+    }
+    incr i
+}
+contact t.vdd [lindex $tail_ring 0]
+contact t.vdd [lindex $tail_ring 2]
+lappend span(t.vbp) [expr {[lindex $tail_ring 2] + 1.5}]
+ring n $tail_ring
+rect nwell {*}[lmap v $tail_ring d {-0.7 -0.7 0.7 0.7} {expr {$v + $d}}]
+
+# ----------------------------------------------------------------------
+# Mirror and degeneration
+# ----------------------------------------------------------------------
+
+# mirror row, gates up, sources and drains down to the channel
+track n.gate [expr {$y_mirror + $mg + 0.6}]
+foreach net {out1 load_a vss sb sa} k {0 1 2 3 4} {
+    track n.$net [expr {$y_mirror - $mh - $tg - $k*$tp}]
+}
+set i 0
+foreach unit $mirror_order {
+    set x [expr {$axis + ($i - 2.5)*$mp}]
+    place $mirror MN${unit}_$i $x $y_mirror
+    if {$unit eq "D"} {
+        rect m1 [expr {$x - $msd - $sdw}] [expr {$y_mirror - $mh}] [expr {$x + $msd + $sdw}] [expr {$y_mirror + $mg}]
+        drop n.vss [expr {$x - $msd}] [expr {$y_mirror - $mh}]
+    } else {
+        drop n.$msource($unit) [expr {$x - $msd}] [expr {$y_mirror - $mh}]
+        drop n.$mdrain($unit) [expr {$x + $msd}] [expr {$y_mirror - $mh}]
+        drop n.gate $x [expr {$y_mirror + $mg}]
+    }
+    incr i
+}
+contact n.vss [lindex $sub_ring 0]
+contact n.vss [lindex $sub_ring 2]
+
+# degeneration resistors, lying across the block
+set i 0
+foreach res $res_order {
+    set y [expr {$y_res - $i*$rp}]
+    place $resistor R${res}_$i $axis $y 90
+    foreach net $res_ends($res) x [list [expr {$axis - $rpad}] [expr {$axis + $rpad}]] {
+        lappend ends($net) [list $x $y]
+    }
+    incr i
+}
+# vss ends straight out to the ring
+foreach end $ends(vss) {
+    lassign $end x y
+    set xr [lindex $sub_ring [expr {$x < $axis ? 0 : 2}]]
+    rect m1 $x [expr {$y - 0.2}] $xr [expr {$y + 0.2}]
+}
+# sa1 in m2 over the b ends, sb1 an m1 strap between neighbours
+lassign [lindex $ends(sa1) 0] x y1
+lassign [lindex $ends(sa1) 1] x y2
+via1 $x $y1
+via1 $x $y2
+rect m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+lassign [lindex $ends(sb1) 0] x y1
+lassign [lindex $ends(sb1) 1] x y2
+rect m1 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+# sa and sb up the right side to their tracks
+lassign [lindex $ends(sa) 0] x y
+via1 $x $y
+rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $track_y(n.sa)
+lappend span(n.sa) $x
+lassign [lindex $ends(sb) 0] x y
+via1 $x $y
+rect m2 $x [expr {$y - 0.2}] $x_sb [expr {$y + 0.2}]
+rect m2 [expr {$x_sb - 0.2}] [expr {$y - 0.2}] [expr {$x_sb + 0.2}] $track_y(n.sb)
+lappend span(n.sb) $x_sb
+
+ring p $sub_ring
+
+# ----------------------------------------------------------------------
+# Tracks and risers
+# ----------------------------------------------------------------------
+
+# the pair's drains come down to the mirror in m3 on the axis
+foreach net {out1 load_a} x [list [expr {$axis - 0.7}] [expr {$axis + 0.7}]] {
+    set ys {}
+    foreach name [list lo.$net hi.$net n.$net] {
+        via2 $x $track_y($name)
+        lappend span($name) $x
+        lappend ys $track_y($name)
+    }
+    if {$net eq "load_a"} {
+        via2 $x $track_y(n.gate)
+        lappend span(n.gate) $x
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set riser($net) $x
+}
+
+# m2 tracks
+foreach net {inp inn} { lappend span($net) [expr {[lindex $pair_ring 0] - 1.5}] }
+foreach name [array names span] {
+    set x1 [tcl::mathfunc::min {*}$span($name)]
+    set x2 [tcl::mathfunc::max {*}$span($name)]
+    rect m2 [expr {$x1 - 0.2}] [expr {$track_y($name) - $tw/2}] [expr {$x2 + 0.2}] [expr {$track_y($name) + $tw/2}]
+}
+
+# ----------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------
+
+proc pin {name layer x y} {
+    square $layer $x $y 0.1
+    label $name c $layer
+}
+# ports in the schematic's order, then the probed nets
+set ygap [expr {([lindex $pair_ring 1] + [lindex $sub_ring 3])/2}]
+set pins [list \
+    vdd    [list m1 [lindex $tail_ring 2] $y_tail] \
+    vss    [list m1 $axis [lindex $sub_ring 1]] \
+    vbp    [list m2 [expr {[lindex $tail_ring 2] + 1.5}] $track_y(t.vbp)] \
+    inp    [list m2 [expr {[lindex $pair_ring 0] - 1.5}] $track_y(inp)] \
+    inn    [list m2 [expr {[lindex $pair_ring 0] - 1.5}] $track_y(inn)] \
+    out1   [list m3 $riser(out1) $ygap] \
+    load_a [list m3 $riser(load_a) $ygap]]
+set index 0
+foreach {name spot} $pins {
+    pin $name {*}$spot
+    port make [incr index]
+}
+pin tail m1 [lindex $pair_ring 0] [expr {$prow/2}]
+pin sa   m2 [expr {$axis - 6}] $track_y(n.sa)
+pin sb   m2 [expr {$axis}] $track_y(n.sb)
+
+select top cell
+puts "amp_input: [box width] x [box height] um"
+gds write amp_input
+quit -noprompt
