@@ -214,3 +214,39 @@ Lengths        0.5 um         0.5 to 20 um     set per role: flicker, matching, 
 Cc / CL        0.2            0.44             Cc from UGB = gm1/(2 pi Cc), not the Miller rule
 Mirror         plain          degenerated lvt  flicker against the mirror doublet (R5)
 ============== ============== ================ ===========================================
+
+6 Layout
+========
+
+amp_input and trim_dac are drawn by the Magic scripts in layout/, which
+place the kit's own device generators in the matched patterns and wire
+them with explicit paths. `make layout` writes their GDS into
+build/layout, and `make pictures` draws doc/amp_input.png and
+doc/trim_dac.png from it. The following table gives the two cells from
+`signoff run signoff/core.toml` on this revision.
+
+========== =============== ========== ============== =====
+Cell       Size (um)       Area (um2) Wiring (fF)    LVS
+========== =============== ========== ============== =====
+amp_input  155.7 x 73.4    11,449     868            match
+trim_dac   104.3 x 50.0    5,217      1,051          match
+========== =============== ========== ============== =====
+
+The wiring figure is the extracted capacitance of the cell's nets.
+
+In amp_input the two pair devices are drawn as 20 fingers of 10/4 um
+each, in two rows of ABBA and BAAB order, so both share one centroid. A
+dummy finger on the tail closes each row end. The pair sits in one n-well
+tied to the tail by a tap ring, and that well's 0.40 pF to the substrate
+is part of the extracted tail node. The five tail units sit beside it in
+an n-well on vdd. The mirror row (dummy, MN1, MN2, MN2, MN1, dummy) and
+the degeneration resistors (dummy, RA0, RB0, RB1, RA1, dummy) sit below,
+inside one substrate tap ring. The internal nets tail, sa and sb are
+labelled, so benches can probe them in the extracted netlist.
+
+In trim_dac the 63 unit sources fill a 7 x 9 core, with the LSB unit at
+its centre and every bit's units placed symmetrically about it, so all
+six bits share the array's centroid. A ring of 36 dummy units surrounds
+the core. The steering pairs and the bit inverters sit to the right of
+the array, and two n-tap lines cross the array at rows placed
+symmetrically about its centre.

@@ -11,9 +11,10 @@ autumn-preamp design review
 
 The plan was reviewed before design work by reading and hand calculation.
 Each finding below gives the failing case, its severity, the fix and the
-run that covers it, with that run's result now. Results are on the
-schematic, from `signoff run signoff/preamp.toml` (section 3), except
-where another run is named.
+run that covers it, with that run's result now. Results come from
+`signoff run signoff/preamp.toml` (section 4), with amp_input and
+trim_dac extracted and the other cells schematic, except where another
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -29,45 +30,45 @@ where another run is named.
      - A pfet_01v8 pair (VT about -1.1 V at ss, 0 C) leaves the tail
        -0.09 to +0.03 V at 1.62 V with the input at 0.6 V.
      - serious
-     - pfet_01v8_lvt pair, 200/4 um, each device's n-well on the common
-       source.
+     - pfet_01v8_lvt pair, 200/4 um, both devices in one n-well on the
+       common source.
      - `make pair-op` before sizing; openloop tail_headroom_mv, dc_gain
        and ugb at every corner; the crossing run at ff, 1.62 V, 70 C
-     - tail keeps 0.317 V of VSD at ss, 1.62 V, 0 C (gate at 0.65 V);
-       headroom 219 mV or more (project row tail_headroom); crossing run
-       not yet made (pending)
+     - tail keeps 0.302 V of VSD at ss, 1.62 V, 0 C (gate at 0.65 V);
+       headroom 204 mV or more (project row tail_headroom); met at every
+       crossing corner (doc/crossings.rst)
    * - R2
      - A load cascode used as the buffer reaches only 1.1 to 2.3 gm1 and
        gives a lightly damped pole pair near 50 MHz.
      - serious
      - Separate PMOS common-gate buffer with its own source and sink,
-       gm_cb = 2.7 gm1 at tt.
+       gm_cb = 2.3 gm1 at tt.
      - unity_loop, worst margin over every crossing; openloop ugb as the
        first crossing; fault miller_cc
-     - 66.6 deg worst (ff_cold), one crossing at every corner; the fault
-       reads 30.6 to 38.5 deg and is caught
+     - 64.8 deg worst (ff_cold), one crossing at every corner; the fault
+       reads 28.9 to 36.2 deg and is caught
    * - R3
      - A 48 nA unit and a sign-only search leave up to one step, and one
        seed in 20 misses 0.3 mV.
      - serious
-     - Iu = 11 nA (LSB 0.16 mV), search ends with the bracketing compare.
+     - Iu = 15 nA (LSB 0.18 mV), search ends with the bracketing compare.
      - trim bench over 20 seeds; tests/test_trim.py
-     - trimmed offset -0.054 to +0.086 mV; tests pass
+     - trimmed offset -0.082 to +0.084 mV; tests pass
    * - R4
      - With no access to the network's top, channel_loop finds no
        crossing.
      - serious
      - sense port at the top of the network, probe between vout and sense.
      - channel_loop at every corner
-     - 84.9 deg worst (ff_cold)
+     - 78.2 deg worst (ss_cold)
    * - R5
      - Mirror devices large enough for flicker put a doublet near the UGB
        and cost about 19 deg.
      - serious
-     - Degenerated nfet_01v8_lvt mirror (8/2 um units over 15.2 kohm),
+     - Degenerated nfet_01v8_lvt mirror (12/2 um units over 10 kohm),
        in place of the plan's plain 16/8 um mirror.
      - unity_loop and noise at every corner
-     - 66.6 deg and 4.14 uVrms worst
+     - 64.8 deg and 3.87 uVrms worst
    * - R6
      - 1 GH alone with the input capacitance keeps the DC loop closed to
        about 320 Hz.
@@ -75,7 +76,7 @@ where another run is named.
      - 1 F from inn to AC ground, A0 read at 1 Hz, UGB as the first
        falling crossing.
      - openloop at every corner
-     - A0 70.6 dB worst (ff_hot)
+     - A0 76.2 dB worst (ff_hot)
    * - R7
      - A fixed 10 pF beside the switched 10 pF halves the charge-sharing
        step.
@@ -83,7 +84,7 @@ where another run is named.
      - The channel bench loads vout only with the transmission gate, the
        wire estimate and the sampling capacitor.
      - channel settling at every corner
-     - 1.51 us worst (ss_hot)
+     - 1.53 us worst (ss_hot)
    * - R8
      - The common mode follows vin, so the gain error has a 1/CMRR term.
      - minor
@@ -97,7 +98,7 @@ where another run is named.
      - Source 80/16 um and sink 2 x 16/20 um units, five of each, and a
        full-current replica for vbn.
      - trim bench offset_untrimmed sigma and trim_range
-     - sigma 0.65 mV, 3 sigma over half-range 0.44
+     - sigma 0.62 mV, 3 sigma over half-range 0.36
    * - S1
      - sense tied at the sampling capacitor's plate opens the loop when
        the SAR's switch opens. Run at tt with the channel bench so
@@ -118,17 +119,92 @@ where another run is named.
        gate is a low-VT pair (nfet_01v8_lvt 10/0.15 um, pfet_01v8_lvt
        20/0.35 um).
      - channel settling at every corner
-     - 1.51 us worst (ss_hot)
-
-The degenerated mirror of R5 and the buffer's gm_cb of 2.7 gm1 differ from
-the reviewed plan. They were chosen on the runs given in doc/failures.rst
-(notes 2, 4 and 12) and have not had a review of their own.
+     - 1.53 us worst (ss_hot)
 
 For S2, the slow PMOS of the failing case did not appear at this sizing.
 A standard-VT gate of 10/0.15 um devices, run once at ss_cold, settled the
 plate in 1.26 us. The low-VT gate is kept for its margin at 1.62 V.
 
-2 Checks found sound
+2 Review of the landed channel
+==============================
+
+The landed channel was reviewed with short simulations at corners outside
+CI, a trial as a new user would make it, and a read of the documents
+against the runs. The following table gives those findings with the runs
+that cover them now. R16, the hand-drawn leaf schematics, is not taken up
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R10
+     - At fs, 1.62 V, 70 C, high passives, the pair kept 34 mV above
+       saturation, and A0 fell to 60.9 dB, the UGB to 3.81 MHz and the
+       CMRR to 27 dB. No project row saw it.
+     - serious
+     - 25 uA tail, 10 kohm of degeneration with 12/2 um mirror units,
+       eight 7/1 um M6 units, so load_a and out1 sit lower; the project
+       row pair_headroom (80 mV) at every CI corner; the fs and sf sets in
+       the crossing runs (doc/failures.rst, notes 14 and 15).
+     - openloop pair_headroom_mv at every corner; `make crossings`
+     - 215 mV worst at the CI corners (ff_hot); at fs, 1.62 V, 70 C it
+       reads 94 mV with A0 70.2 dB and a UGB of 4.45 MHz; every binding
+       row met at the nine crossing corners
+   * - R11
+     - res_high_po at widths that the kit cannot draw (2 and 1 um).
+     - serious
+     - Every resistor is res_high_po_2p85 with its length rescaled;
+       tests/test_netlists.py fails on any other width.
+     - tests/test_netlists.py; LVS of amp_input; the 20-seed trim run
+     - tests pass; LVS matches (15 devices); trimmed offset within
+       0.084 mV
+   * - R12
+     - The feedback network's mismatch spread the gain with a sigma of
+       0.038 over 20 seeds.
+     - minor
+     - 2.85/174 um units of 20 kohm; project row gain_spread.
+     - trim bench channel_gain over 20 samples, 3 sigma within 9.9 to
+       10.1
+     - 9.958 to 10.018 (3 sigma about the mean)
+   * - R13
+     - A plate at 0 V pulled x to -0.42 V at ff_hot, forward-biasing the
+       buffer's n-well.
+     - minor
+     - The channel bench samples a plate at 0 V and prints the lowest x;
+       project row buffer_well (at least -300 mV). No circuit change. The
+       bench so changed, run on the previous revision at ff_hot, read
+       -23 mV (vout fell to about 0.1 V), so the -0.42 V of the case was
+       not reproduced with this bench's switch and drive.
+     - channel x_min_mv at every corner and crossing
+     - -27 mV worst at the CI corners (ff_hot), -41 mV at the crossings
+       (fs, 1.98 V, 70 C)
+   * - R14
+     - doc/design.rst quoted figures that no run printed.
+     - minor
+     - Every figure in doc/ names its run; the noise shares by block and
+       the sizing experiments were removed, and the operating-point table
+       was taken again from `make op-point`.
+     - reading doc/ against the runs
+     - doc/design.rst, doc/crossings.rst and doc/failures.rst name their
+       runs
+   * - R15
+     - No way to run one bench, and `make test` printed no figures.
+     - minor
+     - `make sim BENCH=... CORNER=...`; `make test` ends with signoff's
+       results tables and signoff/pending; the README says which cells
+       are extracted.
+     - the README's commands on a clean clone
+     - `make sim BENCH=openloop CORNER=ss_cold` and `make test` run as
+       described
+
+4 Checks found sound
 ====================
 
 The review found no fault in the fb pole, the power, the DAC headroom, the
@@ -137,9 +213,10 @@ power-up, settling at a 4 MHz UGB and the closed-loop gain. The channel
 bench starts from a supply ramp and settles without a stuck state at every
 corner.
 
-3 Run
+5 Run
 =====
 
-The results above come from one `signoff run signoff/preamp.toml` on the
-schematic at the five corners of the limits file and 20 mismatch seeds at
-tt, on the cells of this revision.
+The results above come from one `signoff run signoff/preamp.toml` at the
+five corners of the limits file and 20 mismatch seeds at tt, with
+amp_input and trim_dac extracted from their layouts, and one `make
+crossings` run, both on the cells of this revision.

@@ -255,5 +255,7 @@ is about 8 times that.
 
 Fix: none in the circuit. The row dac_dnl holds the DAC to 1 LSB, where it
 is monotonic and the trimmed residual of LSB/2 plus DNL stays at 1.5 LSB
-(0.27 mV at a 0.18 mV LSB), inside the 0.3 mV of the trim row. The trim
-bench's trimmed offsets over the same seeds are within 0.11 mV.
+(0.27 mV at a 0.18 mV LSB), inside the 0.3 mV of the trim row. On the
+extracted trim_dac the same 20 samples read at most 0.48 LSB (`signoff run
+signoff/core.toml`), and the trim bench's trimmed offsets are within
+0.084 mV (`signoff run signoff/preamp.toml`).

@@ -41,51 +41,76 @@ open for conversion. doc/design.rst gives the circuit, ports and sizing.
 ## Results
 
 The following table gives each row of the specification with its worst
-figure over the corners it is held at. Every figure is from the schematic
-(xschem leaf cells with estimated wire loads), made by `signoff run
-signoff/preamp.toml` on this revision.
+figure over the corners it is held at, from `signoff run
+signoff/preamp.toml` on this revision. amp_input (the pair, its tail and
+mirror) and trim_dac are simulated from their extracted layouts
+(capacitance only), and bias_mirror, amp_output and feedback_network from
+their schematics with estimated wire loads. Source "extracted core" marks
+that mix. signoff's own table says "schematic" for every row, because some
+cells of the channel are still schematic.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | at least 66 dB | 70.6 dB | ff_hot | schematic | met |
-| Unity-gain bandwidth | at least 4 MHz | 4.87 MHz | ss_hot | schematic | met |
-| Phase margin, unity gain, 10 pF | at least 60 deg | 66.6 deg | ff_cold | schematic | met |
-| Phase margin, gain of 10, 10 pF | at least 60 deg | 84.9 deg | ff_cold | schematic | met |
-| Input noise, 0.5 to 150 Hz | at most 6 uVrms | 4.14 uVrms | ff_hot | schematic | met |
-| Supply power | at most 0.4 mW | 0.306 mW | tt | schematic | met |
-| Closed-loop gain | 9.9 to 10.1 | 9.978 | tt | schematic | met |
-| Settling to 1 mV on the 10 pF plate | at most 5 us | 1.51 us | ss_hot | schematic | met |
-| Offset after trim, 20 seeds | within 0.3 mV | 0.086 mV | tt | schematic | met |
-| Offset before trim, sigma of 20 seeds | reported | 0.65 mV | tt | schematic | reported |
-| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.44 | tt | schematic | met |
-| CMRR at DC (stretch) | at least 80 dB | 81.5 dB | tt | schematic | met |
+| Open-loop DC gain | at least 66 dB | 76.2 dB | ff_hot | extracted core | met |
+| Unity-gain bandwidth | at least 4 MHz | 5.17 MHz | ss_hot | extracted core | met |
+| Phase margin, unity gain, 10 pF | at least 60 deg | 64.8 deg | ff_cold | extracted core | met |
+| Phase margin, gain of 10, 10 pF | at least 60 deg | 78.2 deg | ss_cold | extracted core | met |
+| Input noise, 0.5 to 150 Hz | at most 6 uVrms | 3.87 uVrms | ff_hot | extracted core | met |
+| Supply power | at most 0.4 mW | 0.316 mW | tt | extracted core | met |
+| Closed-loop gain | 9.9 to 10.1 | 9.986 | tt | extracted core | met |
+| Settling to 1 mV on the 10 pF plate | at most 5 us | 1.53 us | ss_hot | extracted core | met |
+| Offset after trim, 20 seeds | within 0.3 mV | 0.084 mV | tt | extracted core | met |
+| Offset before trim, sigma of 20 seeds | reported | 0.62 mV | tt | extracted core | reported |
+| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.36 | tt | extracted core | met |
+| CMRR at DC (stretch) | at least 80 dB | 84.9 dB | tt | extracted core | met |
 | Model gain error against the transistors | within 10% | none | tt | none | model not built |
-| Tail headroom above Vdsat (project row) | at least 50 mV | 219 mV | ss_cold | schematic | met |
-| vout shift while the switch is open (project row) | at most 2 mV | 0.0005 mV | ss_cold | schematic | met |
+| Tail headroom above Vdsat (project row) | at least 50 mV | 204 mV | ss_cold | extracted core | met |
+| Pair headroom above Vdsat (project row) | at least 80 mV | 215 mV | ff_hot | extracted core | met |
+| Gain over 20 seeds, 3 sigma (project row) | 9.9 to 10.1 | 9.958 | tt | extracted core | met |
+| Lowest buffer node, plate at 0 V (project row) | at least -300 mV | -27 mV | ff_hot | extracted core | met |
+| vout shift while the switch is open (project row) | at most 2 mV | 0.0005 mV | tt | extracted core | met |
 
-The rows not met yet, and every part of the specification not built yet
-(the layout of the pair and the DAC, the model, the datasheet and their
-faults), are listed with their reasons in signoff/pending, which CI prints.
+The drawn cells are signed off on their own by `signoff run
+signoff/core.toml`: zero DRC errors in the kit's KLayout deck and Magic's
+full rules, an LVS match, and one row on each cell's extracted netlist at
+tt, ss_cold and ff_hot.
+
+| Cell | Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|---|
+| amp_input | First-stage transconductance | at least 110 uS | 147 uS | ff_hot | met |
+| trim_dac | DNL over 20 seeds | at most 1 LSB | 0.48 LSB | tt | met |
+
+The channel also holds every binding row at the nine crossing corners
+that CI leaves out (doc/crossings.rst, from `make crossings`). The rows not
+met yet, and every part of the specification not built yet (the model,
+its fault and the datasheet), are listed with their reasons in
+signoff/pending, which CI prints.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the build
-machines, together with xschem, ngspice and the sky130A PDK under
-$PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
+machines, together with xschem, ngspice, Magic, Netgen, KLayout and the
+sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
+signed off.
 
-Set up once, then run the typical-corner benches or the whole test:
+Set up once, then build, run one bench or run the whole test:
 
 ```
 python3 -m pip install -r requirements.txt && make
-make typical
+make sim BENCH=openloop CORNER=ss_cold
 make test
 ```
 
-`make typical` runs every bench at tt with `signoff sim`. `make test` runs
-the unit tests and `signoff run` on every configuration in signoff/.
-`make pair-op` and `make op-point` print the operating points quoted in
-doc/design.rst, and `python3 cells/draw.py` rewrites the leaf schematics
-from their device tables.
+`make` netlists the leaf schematics into build/netlist and draws the two
+layouts into build/layout. `make sim` runs one bench at one corner with
+`signoff sim`, and `make typical` runs every bench at tt. `make test` runs
+the unit tests and `signoff run` on every configuration in signoff/, then
+prints signoff's results tables and signoff/pending. `make crossings`
+runs the shortest benches at the crossing corners, outside CI. `make
+pictures` rewrites the layout pictures in doc/, `make pair-op` and `make
+op-point` print the operating points quoted in doc/design.rst, and
+`python3 cells/draw.py` rewrites the leaf schematics from their device
+tables.
 
 ## Layout of the repository
 
@@ -93,9 +118,11 @@ from their device tables.
 |---|---|
 | cells/ | leaf schematics and symbols, generated by cells/draw.py |
 | spice/ | preamp_amp and preamp_channel, hand-written SPICE with wire loads |
+| layout/ | Magic scripts of amp_input and trim_dac, and the picture script |
 | benches/ | ngspice decks, their measurement includes and the trim command bench |
 | preamp/ | the production trim procedure and its ngspice pipe |
 | checks/ | operating-point decks outside sign-off |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations of the channel and the drawn core, locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, run outside CI |
 | tests/ | unit tests, test decks in tests/cases and planted faults |
-| doc/ | design, design review and failure notes |
+| doc/ | design, crossing corners, design review, failure notes and layout pictures |
