@@ -112,7 +112,7 @@ BIAS_MIRROR = (
 def degeneration(name, top, side, units=2, length=42.3):
     nodes = [top] + [f"{top}{index}" for index in range(1, units)] + ["vss"]
     return [res(f"{name}{index}", 2.85, length, nodes[index], nodes[index + 1], "vss",
-                f"{side}, 5 kohm of 10 kohm, gm R near 1.5")
+                f"{side}, 5 kohm of 10 kohm, gm R near 2")
             for index in range(units)]
 
 

@@ -204,6 +204,76 @@ yet.
      - `make sim BENCH=openloop CORNER=ss_cold` and `make test` run as
        described
 
+3 Review of the degenerated mirror
+==================================
+
+The degenerated low-VT mirror replaced the plan's plain 16/8 um mirror
+(R5 and doc/failures.rst, note 4). That change was reviewed after it had
+landed, on the sizes of this revision: one reviewer with the
+specification, the plan and the change tried to break it in simulation
+at the five CI corners, the nine crossing corners and seven more (fs and
+sf at 1.62 V and 0 C with high passives, ff at 1.62 V and 0 C with low
+passives, ff and fs at 1.98 V and 70 C with high passives, fs at 1.62 V
+and 70 C and at 1.62 V and 0 C with low passives). The drawn amp_input
+was not yet extracted for those runs. No locked row failed. The following
+table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result now
+   * - D1
+     - At fs and 70 C the pair keeps 0.22 to 0.24 V of VSD and the CMRR
+       falls to 41 to 43 dB. Its sign follows the resistor corner, so the
+       closed-loop gain over 20 seeds is 9.882 to 9.915 at 1.98 V with
+       low passives and 10.05 (3 sigma 10.108) with high passives.
+     - minor
+     - None in the circuit. The specification holds the closed-loop gain
+       at typical, where it is 9.986. The common-mode term is part of the
+       model's gain error (R8), and the datasheet must give the gain at
+       fs and 70 C.
+     - trim bench with 20 seeds at fs, 1.98 V, 70 C; `make crossings`
+     - channel bench 9.927 to 10.021 at the crossings; datasheet not
+       written (pending)
+   * - D2
+     - At fs with high passives the offset at code 32 moves by 0.50 mV
+       (1.62 V) and 0.59 mV (1.98 V) from 27 to 70 C, so a part trimmed
+       at 27 C misses 0.3 mV at 70 C. The same move at tt is 0.086 mV.
+     - minor
+     - None in the circuit. The specification sets the trimmed offset at
+       typical. The datasheet must give the drift and advise a trim at
+       the operating temperature.
+     - an offset probe at 0, 27 and 70 C at the fs, sf, tt and ss_hot
+       corners
+     - datasheet not written (pending)
+   * - D3
+     - doc/design.rst, the R5 row and the README still described the
+       earlier 8/2 um mirror over 15.2 kohm and its figures, and the
+       mirror's reason in cells/draw.py gave gm R near 1.5.
+     - minor
+     - The documents and the reason (gm R near 2) were brought to this
+       revision's runs.
+     - reading the documents against the runs
+     - fixed
+
+The reviewer found sound, with these figures from its runs: the pair
+margin (89.7 mV at worst, fs, 1.98 V, 70 C, high passives) and the DAC
+units' VSD (at least 0.451 V, every unit in saturation); the matching
+budget (0.746 mV root sum by hand against 0.796 mV simulated, the
+degeneration resistors adding 0.109 mV); the doublet (load_a's pole at
+33.5 to 53.4 MHz, 6.4 times the UGB or more); the unity-gain margin
+(66.4 deg worst, one crossing everywhere, 60.8 deg with 30 pF); the noise
+(4.05 uVrms worst, 9.78 uVrms at tt with the degeneration shorted); the
+power (0.316 mW at tt); power-up and settling at 20 corners (1.62 us
+worst); and node x with the plate at 0 V (-50 mV worst). It did not run
+a full sign-off, the faults, the model row or a plate at vdd.
+
 4 Checks found sound
 ====================
 

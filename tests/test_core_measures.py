@@ -2,52 +2,18 @@
 # test_core_measures.py  core cell measurement includes on known signals
 # ----------------------------------------------------------------------
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from preamp.ngspice import read_value
-
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-CASES   = Path(__file__).resolve().parent / "cases"
+from test_measures import has_error, printed, simulate
 
 UNIT    = 10e-9                # A, unit current of dac_binary
 GM      = 120                  # uS, ideal stage of the pair_gm cases
 
 
-
 # ----------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------
-
-def simulate(tmp_path, include, *cases):
-    """Output of one batch run of the case decks ahead of a bench include."""
-    lines = [f"* {cases[0]} with {include}",
-             ".control", "set num_threads=1", ".endc"]
-    lines += [f".include {CASES / case}.sp" for case in cases]
-    lines += [f".include {BENCHES / include}", ".end"]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n")
-
-    # HOME points at the empty run folder to keep a user's .spiceinit out
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=tmp_path, text=True, timeout=120,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-        env=dict(os.environ, HOME=str(tmp_path)))
-    assert result.returncode == 0, result.stdout[-2000:]
-    return result.stdout
-
-
-def printed(text, name):
-    return re.search(rf"^\s*{re.escape(name)}\s*=", text, re.MULTILINE) is not None
-
-
-def has_error(text):
-    return re.search(r"^\s*Error", text, re.MULTILINE) is not None
-
 
 def dac_output(code, extras):
     """i(trim_b) - i(trim_a) of dac_binary with extra steps at given codes."""
