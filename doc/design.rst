@@ -61,7 +61,9 @@ and the channel bench holds vout to within 2 mV while the switch is open
 The sizes follow from the budgets below, at tt, 1.8 V and 27 C. Each leaf
 schematic carries the reason for each size beside the device. Figures
 quoted from `make op-point` and `make pair-op` are schematic operating
-points, and figures quoted from `signoff sim` name the bench and corner.
+points. Figures quoted from a bench come from `signoff run
+signoff/preamp.toml` on this revision, with amp_input and trim_dac
+extracted and the other cells schematic, and name the bench and corner.
 
 3.1 Input pair
 --------------
@@ -85,8 +87,8 @@ The pair's own margin is tightest at the kit's fs corner, where the
 pfet_01v8_lvt is at its fast extreme and the NMOS mirror and M6 at their
 slow one. The openloop bench prints the smaller side's VSD less its
 saturation voltage (pair_headroom_mv), and the project row pair_headroom
-holds it to 80 mV at every corner. It reads 215 mV at ff_hot and 97 mV at
-fs, 1.62 V, 70 C with high passives (section 1 of doc/crossings.rst).
+holds it to 80 mV at every corner. It reads 215 mV at ff_hot, and 94 mV at
+fs, 1.62 V, 70 C with high passives (section 2 of doc/crossings.rst).
 
 3.2 Mirror load
 ---------------
@@ -107,7 +109,7 @@ The low-VT device and the degeneration together put load_a at 0.676 V,
 level with out1 at 0.684 V, which VGS6 sets (`make op-point`). The pair
 devices then see nearly equal VSD, so their output conductances match and
 a common-mode input leaves out1 still. openloop at tt reads a CMRR of
-84.7 dB. The degeneration was 15.2 kohm until the pair margin at the fs
+84.9 dB. The degeneration was 15.2 kohm until the pair margin at the fs
 corner was found short (section 14 of doc/failures.rst).
 
 3.3 Output stage
@@ -128,7 +130,7 @@ Cc is a 47 x 47 um cap_mim_m3_1 (4.4 pF), from
 
     UGB = gm1 / (2 pi Cc) = 167 uS / (2 pi 4.4 pF) = 6.0 MHz at tt,
 
-against 5.93 MHz read by openloop at tt and 5.20 MHz at ss_hot.
+against 5.89 MHz read by openloop at tt and 5.17 MHz at ss_hot.
 
 The common-gate buffer is five 20/0.5 um pfet_01v8 with their gate at vss,
 so x rests at their own VSG (0.983 V at tt). They carry 23 uA, and

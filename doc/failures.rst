@@ -207,8 +207,9 @@ Tried, each at that corner on the schematic:
    and out1 both sit lower.
 
 Fix: attempt 3, with Cc raised to 4.4 pF and the feedback units to
-20 kohm for second-stage gain. At that corner the pair keeps 97 mV, A0 is
-70.3 dB and the UGB 4.47 MHz. The project row pair_headroom (80 mV) now
+20 kohm for second-stage gain. At that corner, on the schematic, the pair
+keeps 97 mV, A0 is 70.3 dB and the UGB 4.47 MHz. With amp_input and
+trim_dac extracted, `make crossings` reads 94 mV, 70.2 dB and 4.45 MHz. The project row pair_headroom (80 mV) now
 holds the margin at every corner, and doc/crossings.rst gives every
 crossing.
 
