@@ -45,15 +45,20 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete" >&2; rm -f $@; exit 1; }
 	@sed -i '/^\*\* sch_path:/d' $@
 
-schematics:
-	$(PYTHON) cells/draw.py
+# the regular cells are typed out by a script each, the others drawn in xschem
+TYPED    := trim_dac feedback_network
 
-# the committed sheets must be what the generator writes
+schematics:
+	for cell in $(TYPED); do $(PYTHON) cells/$$cell.py || exit 1; done
+
+# the committed sheets must be what their scripts write
 check-schematics:
 	@rm -rf build/sheets
-	$(PYTHON) cells/draw.py build/sheets
-	for file in build/sheets/*; do \
-	  cmp -s $$file cells/$$(basename $$file) || { echo "cells/$$(basename $$file) differs from cells/draw.py" >&2; exit 1; }; \
+	for cell in $(TYPED); do \
+	  $(PYTHON) cells/$$cell.py build/sheets || exit 1; \
+	  for file in build/sheets/$$cell.*; do \
+	    cmp -s $$file cells/$$(basename $$file) || { echo "cells/$$(basename $$file) differs from cells/$$cell.py" >&2; exit 1; }; \
+	  done; \
 	done
 
 test: check-schematics netlist layout
