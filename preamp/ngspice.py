@@ -29,6 +29,21 @@ def read_value(text, name):
     return float(found[0])
 
 
+def run_batch(deck, cwd=None, timeout=600):
+    """Run one deck in batch mode and return what it printed."""
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck} gave no answer in {timeout} s") from None
+    errors = [line for line in done.stdout.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or errors:
+        shown = errors[:3] or done.stdout.splitlines()[-5:]
+        raise SpiceError(f"{deck} failed (exit {done.returncode}): " + "; ".join(shown))
+    return done.stdout
+
+
 class Simulator:
     """One ngspice process in pipe mode, fed a command batch at a time."""
 

@@ -1,0 +1,461 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# model.py  block runs for the channel model, and its gain check
+# ----------------------------------------------------------------------
+
+import json
+import os
+import re
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from preamp.model import (Dac, Loop, ModelError, Noise, OffsetSources,  # noqa: E402
+                          difference_pct, fit_noise, gain_error)
+from preamp.ngspice import SpiceError, read_value, run_batch          # noqa: E402
+from preamp.trim import MIDSCALE                                      # noqa: E402
+
+REPLICAS  = 64                 # per device group; parse time grows faster than linear
+GATE_STEP = 1e-3               # V, for the pair's gm
+STEPPED   = "@@gate-stepped"
+KINDS     = ("vpd", "vmd", "vsd", "vrd", "vkd", "vnd", "vud")
+SCHEMATICS = ROOT / "build" / "netlist"
+CODES     = (0, MIDSCALE - 1, MIDSCALE, 63)
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+HEAD = """\
+* model: {title}
+.include {header}
+{mismatch}.include {netlist}
+.include {root}/spice/preamp_amp.spice
+.include {root}/spice/preamp_channel.spice
+"""
+
+BOARD = """\
+vdd    vdd   0     {vdd}
+vss    vss   0     0
+vref   vrefs 0     {vref}
+rref   vrefs ref   10
+iref   vdd   iref  5u
+riref  vdd   iref  10meg
+ciref  vdd   iref  1p
+vin    vins  0     {vref} ac 1
+rin    vins  vin   10k noisy=0
+vt5    trim5 0     {vdd}
+vt4    trim4 0     0
+vt3    trim3 0     0
+vt2    trim2 0     0
+vt1    trim1 0     0
+vt0    trim0 0     0
+"""
+
+# The loop is closed at DC through 1 GH and opened above a few uHz by
+# 1 F, whose foot vcm carries the common mode in the second run.
+AMPLIFIER = """\
+xbias    vdd vss iref vbp vbn vbt  bias_mirror
+xamp     vdd vss vbp vbn vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
++        preamp_amp
+xnetwork vout fb ref vss  feedback_network
+cload    vout  0   10p
+lloop    fb    inn   1g
+closed   inn   acg   1
+vcm      acg   0     0 ac 0
+
+.control
+set num_threads=1
+set numdgt=12
+op
+let tail = v(xamp.xinput.tail)
+let out1 = v(xamp.out1)
+let load_a = v(xamp.load_a)
+let x = v(xamp.xoutput.x)
+let xr = v(xbias.xr)
+print v(vdd) v(vin) v(vbp) v(vbn) v(vbt) tail out1 load_a x xr
+
+ac lin 1 1 1
+let differential_gain = real(v(vout))
+print differential_gain
+alter @vcm[acmag] = 1
+ac lin 1 1 1
+let common_gain = real(v(vout))
+print common_gain
+
+alter @vcm[acmag] = 0
+* to 100 kHz for the white floor; the spectrum is the plot before the
+* integrated one, whatever their numbers
+noise v(vout) vin dec 20 0.5 100k
+setplot previous
+wrdata amplifier_noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+CHANNEL = """\
+xdut   vdd vss iref ref vin vout vout trim0 trim1 trim2 trim3 trim4 trim5
++      preamp_channel
+cload  vout  0     10p
+
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 1 1
+let channel_gain = real(v(vout))
+print channel_gain
+.endc
+.end
+"""
+
+# fb sees the network alone, with sense at the output's rest level
+NETWORK = """\
+vss      vss   0     0
+vsense   sense 0     {{vref}} ac 1
+vref     vrefs 0     {{vref}}
+rref     vrefs ref   10
+ifb      0     fb    0 ac 0
+xnetwork sense fb ref vss  feedback_network
+
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 1 1
+let beta = real(v(fb))
+print beta
+alter @vsense[acmag] = 0
+alter @ifb[acmag] = 1
+ac lin 1 1 1
+let network = real(v(fb))
+print network
+.endc
+.end
+"""
+
+# the DAC's outputs are held at the amplifier's own load_a and out1
+DAC = """\
+xbias  vdd vss iref vbp vbn vbt  bias_mirror
+xtrim  vdd vss vbt trim0 trim1 trim2 trim3 trim4 trim5 trim_a trim_b  trim_dac
+vheld_a trim_a 0   {load_a}
+vheld_b trim_b 0   {out1}
+
+.control
+set num_threads=1
+set numdgt=12
+{codes}
+.endc
+.end
+"""
+
+
+def code_runs(vdd, codes):
+    """One operating point per code, printing the steered current."""
+    lines = []
+    for code in codes:
+        lines += [f"alter vt{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(6)]
+        lines += ["op", f"let steered_{code} = i(vheld_a) - i(vheld_b)", f"print steered_{code}"]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Replicas
+# ----------------------------------------------------------------------
+
+def instances(cell):
+    """Instance lines of a schematic netlist by name, continuations joined."""
+    lines = []
+    for line in (SCHEMATICS / f"{cell}.spice").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return {line.split()[0]: line for line in lines if line[:1] in "Xx"}
+
+
+def group(devices, base, numbered=False):
+    """Every instance of a device: a bus such as XMS[4:0], or XRA0, XRA1."""
+    pattern = re.compile(re.escape(base) + (r"\d+" if numbered else r"(\[\d+\])?"))
+    found = [line for name, line in devices.items() if pattern.fullmatch(name)]
+    if not found:
+        raise ModelError(f"the schematic has no device {base}")
+    return found
+
+
+def placed(line, name, nodes):
+    """A schematic device line on other nodes, its size and model kept."""
+    tokens = line.split()
+    model = next((index for index, token in enumerate(tokens)
+                  if token.startswith("sky130_fd_pr__")), None)
+    if model is None or model != len(nodes) + 1:
+        raise ModelError(f"cannot read the terminals of {tokens[0]}")
+    return " ".join([name] + nodes + tokens[model:])
+
+
+def chain(units, name, top, bottom):
+    """Resistor units in series from top to bottom, bodies on vss."""
+    nodes = [top] + [f"{name}_{index}" for index in range(1, len(units))] + [bottom]
+    return [placed(unit, f"{name}r{index}", [nodes[index], nodes[index + 1], "vss"])
+            for index, unit in enumerate(units)]
+
+
+def parallel(units, name, drain, gate, source, body):
+    return [placed(unit, f"{name}m{index}", [drain, gate, source, body])
+            for index, unit in enumerate(units)]
+
+
+def stack(upper, lower, name, drain, gate, body):
+    middle = f"{name}_mid"
+    return (parallel(upper, f"{name}u", drain, gate, middle, body)
+            + parallel(lower, f"{name}l", middle, gate, "vss", body))
+
+
+class Replicas:
+    """The offset sources' device groups, drawn from their schematics."""
+
+    def __init__(self):
+        amp_input, amp_output = instances("amp_input"), instances("amp_output")
+        bias, trim = instances("bias_mirror"), instances("trim_dac")
+        self.pair = group(amp_input, "XMP1")
+        self.diode = (group(amp_input, "XMN1"), group(amp_input, "XRA", numbered=True))
+        self.output = (group(amp_input, "XMN2"), group(amp_input, "XRB", numbered=True))
+        self.source = group(amp_output, "XMS")
+        self.bias_source = group(bias, "XMP6")
+        self.sink = (group(amp_output, "XMK"), group(amp_output, "XML"))
+        self.bias_sink = (group(bias, "XMN6"), group(bias, "XMN7"))
+        self.unit = group(trim, "XMU0")
+
+    def mirror(self, side, name, drain):
+        fets, resistors = side
+        return (parallel(fets, name, drain, "gload", f"{name}_s", "vss")
+                + chain(resistors, name, f"{name}_s", "vss"))
+
+    def deck(self, op, mismatch=False):
+        """Each group on its own node voltages, one ammeter a group."""
+        lines = [
+            f"vdd    vdd    0  {op['v(vdd)']}",
+            "vss    vss    0  0",
+            f"vgpair gpair  0  {op['v(vin)']}",
+            f"vtail  tail   0  {op['tail']}",
+            f"vload  gload  0  {op['load_a']}",
+            f"vbp    vbp    0  {op['v(vbp)']}",
+            f"vbn    vbn    0  {op['v(vbn)']}",
+            f"vbt    vbt    0  {op['v(vbt)']}",
+            f"vdout  dout   0  {op['out1']}",
+        ]
+
+        # the mirror's output side, drain at out1, for the nominal difference
+        lines += self.mirror(self.output, "xout", "dout")
+
+        for index in range(REPLICAS):
+            lines += [
+                f"vpd{index} pd{index} 0 {op['out1']}",
+                f"vmd{index} md{index} 0 {op['load_a']}",
+                f"vsd{index} sd{index} 0 {op['x']}",
+                f"vrd{index} rd{index} 0 {op['xr']}",
+                f"vkd{index} kd{index} 0 {op['out1']}",
+                f"vnd{index} vbn{index} 0 {op['v(vbn)']}",
+                f"vud{index} ud{index} 0 {op['load_a']}",
+            ]
+            lines += parallel(self.pair, f"xpair{index}", f"pd{index}", "gpair", "tail", "tail")
+            lines += self.mirror(self.diode, f"xmir{index}", f"md{index}")
+            lines += parallel(self.source, f"xsrc{index}", f"sd{index}", "vbp", "vdd", "vdd")
+            lines += parallel(self.bias_source, f"xrep{index}", f"rd{index}", "vbp", "vdd", "vdd")
+            lines += stack(*self.sink, f"xsnk{index}", f"kd{index}", "vbn", "vss")
+            lines += stack(*self.bias_sink, f"xdio{index}", f"vbn{index}", f"vbn{index}", "vss")
+            lines += parallel(self.unit, f"xunit{index}", f"ud{index}", "vbt", "vdd", "vdd")
+
+        names = ["vdout"] + [f"{kind}{index}" for index in range(REPLICAS)
+                             for kind in KINDS]
+        control = ["", ".control", "set num_threads=1", "set numdgt=12", "op"]
+        control += [f"print i({name})" for name in names]
+
+        # the nominal run also steps the pair's gate for gm1
+        if not mismatch:
+            control += [f"echo {STEPPED}", f"alter vgpair dc={op['v(vin)'] - GATE_STEP}", "op"]
+            control += [f"print i(vpd{index})" for index in range(REPLICAS)]
+        control += [".endc", ".end", ""]
+        return "\n".join(lines + control)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"Error: ${name} is not set")
+    return value
+
+
+def read_all(text, names):
+    return {name: read_value(text, name) for name in names}
+
+
+def read_spectrum(path):
+    """Frequency and density in V^2/Hz from a wrdata file."""
+    hertz, density = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            columns = [float(column) for column in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path} line {number} is not numeric: {line!r}") from None
+        if len(columns) != 2:
+            raise SpiceError(f"{path} line {number} has {len(columns)} columns, not 2")
+        hertz.append(columns[0])
+        density.append(columns[1] ** 2)
+    if not hertz:
+        raise SpiceError(f"{path} holds no noise points")
+    return hertz, density
+
+
+class Runs:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+
+    def run(self, name, title, body, mismatch=False):
+        head = HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT,
+                           mismatch=".param MC_MM_SWITCH=1\n" if mismatch else "")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(head + "\n" + body)
+        return run_batch(deck, cwd=self.folder)
+
+    def amplifier(self):
+        text = self.run("amplifier", "open-loop amplifier, gain, common mode and noise",
+                        BOARD + AMPLIFIER)
+        op = read_all(text, ["v(vdd)", "v(vin)", "v(vbp)", "v(vbn)", "v(vbt)",
+                             "tail", "out1", "load_a", "x", "xr"])
+        differential = read_value(text, "differential_gain")
+        common = read_value(text, "common_gain")
+        spectrum = read_spectrum(self.folder / "amplifier_noise.txt")
+        return op, differential, common, spectrum
+
+    def channel(self):
+        text = self.run("channel", "closed-loop channel gain at 1 Hz", BOARD + CHANNEL)
+        return read_value(text, "channel_gain")
+
+    def network(self):
+        text = self.run("network", "feedback ratio and source resistance at fb", NETWORK)
+        return read_value(text, "beta"), read_value(text, "network")
+
+    def dac(self, op):
+        body = BOARD + DAC.format(load_a=op["load_a"], out1=op["out1"],
+                                  codes=code_runs(self.vdd, CODES))
+        text = self.run("dac", "trim DAC currents on held outputs", body)
+        return {code: read_value(text, f"steered_{code}") for code in CODES}
+
+    def replicas(self, replicas, op, mismatch):
+        title = "offset source replicas" + (", mismatch on" if mismatch else ", nominal")
+        text = self.run("replicas_mismatch" if mismatch else "replicas_nominal", title,
+                        replicas.deck(op, mismatch), mismatch=mismatch)
+        if mismatch:
+            return text, None
+        base, stepped = text.split(STEPPED)
+        return base, stepped
+
+
+def currents(text, kind, sign=1):
+    return [sign * read_value(text, f"i({kind}{index})") for index in range(REPLICAS)]
+
+
+# ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
+
+def build(runs):
+    op, differential, common, spectrum = runs.amplifier()
+    beta, network = runs.network()
+    steered = runs.dac(op)
+    replicas = Replicas()
+    nominal, stepped = runs.replicas(replicas, op, mismatch=False)
+    drawn, _ = runs.replicas(replicas, op, mismatch=True)
+
+    # gm1 from the nominal pair, stepped 1 mV further on
+    pair = currents(nominal, "vpd")
+    gm1 = statistics.fmean((after - before) / GATE_STEP
+                           for before, after in zip(pair, currents(stepped, "vpd")))
+
+    # NMOS sinks draw from their held drains, so their sources read negative
+    mirror_side = statistics.fmean(currents(nominal, "vmd", -1))
+    offsets = OffsetSources(
+        gm1=gm1,
+        pair_vt=statistics.stdev(currents(drawn, "vpd")) / gm1,
+        mirror_sigma=statistics.stdev(currents(drawn, "vmd", -1)),
+        source_sigma=statistics.stdev(currents(drawn, "vsd")),
+        bias_source_sigma=statistics.stdev(currents(drawn, "vrd")),
+        sink_sigma=statistics.stdev(currents(drawn, "vkd", -1)),
+        bias_sink_sigma=statistics.stdev(currents(drawn, "vnd", -1)),
+        mirror_mean=-read_value(nominal, "i(vdout)") - mirror_side,
+        buffer_mean=(statistics.fmean(currents(nominal, "vkd", -1))
+                     - statistics.fmean(currents(nominal, "vsd"))),
+        dac_midscale=(steered[MIDSCALE - 1] + steered[MIDSCALE]) / 2)
+
+    units = currents(drawn, "vud")
+    dac = Dac(unit=(steered[0] - steered[63]) / (2 * 63),
+              unit_sigma=statistics.stdev(units) / statistics.fmean(units),
+              gm1=gm1)
+
+    flicker, white = fit_noise(*spectrum)
+    noise = Noise(flicker=flicker, white=white, network=network, kelvin=runs.kelvin)
+
+    loop = Loop(a0=differential - common / 2, common=common, beta=beta)
+    return loop, offsets, dac, noise
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    runs = Runs(folder)
+    try:
+        loop, offsets, dac, noise = build(runs)
+        channel_gain = runs.channel()
+        error = gain_error(channel_gain, loop.beta)
+        difference = difference_pct(loop.gain_error(), error)
+    except (SpiceError, ModelError, ValueError, statistics.StatisticsError) as failure:
+        print(f"Error: {failure}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "a0_db":                      loop.a0_db(),
+        "cmrr_db":                    loop.cmrr_db(),
+        "common_mode_term_ppm":       loop.common_mode_term() * 1e6,
+        "loop_term_ppm":              loop.loop_term() * 1e6,
+        "beta":                       loop.beta,
+        "model_gain":                 loop.gain(),
+        "channel_gain":               channel_gain,
+        "gain_error_model_pct":       loop.gain_error() * 100,
+        "gain_error_transistors_pct": error * 100,
+        "gain_error_diff_pct":        difference,
+        "gm1_us":                     offsets.gm1 * 1e6,
+        "offset_mean_mv":             offsets.mean() * 1e3,
+        "offset_sigma_mv":            offsets.sigma() * 1e3,
+    }
+    figures.update({f"offset_{name}_sigma_mv": sigma * 1e3
+                    for name, (_, sigma) in offsets.terms().items() if name != "dac"})
+    figures.update({
+        "dac_lsb_mv":                 dac.lsb() * 1e3,
+        "dac_unit_sigma_pct":         dac.unit_sigma * 100,
+        "noise_flicker_nv_1hz":       noise.flicker ** 0.5 * 1e9,
+        "noise_white_nv":             noise.white ** 0.5 * 1e9,
+        "noise_uvrms":                noise.rms() * 1e6,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+                  "loop": vars(loop), "offsets": vars(offsets),
+                  "dac": vars(dac), "noise": vars(noise)}
+    (Path(folder) / "model.json").write_text(json.dumps(parameters, indent=2) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

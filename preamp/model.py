@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------
+# model.py  channel model of gain error, offset and noise
+# ----------------------------------------------------------------------
+
+import math
+import numbers
+from dataclasses import dataclass, fields
+
+from preamp.trim import BITS, TOP_CODE, trim
+
+BOLTZMANN = 1.380649e-23       # J/K
+BAND      = (0.5, 150.0)       # Hz, the ECG band of the noise row
+FLOOR     = (10e3, 100e3)      # Hz, above the flicker corner, below the poles
+
+
+class ModelError(Exception):
+    """A parameter that the model cannot use."""
+
+
+def checked(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is {value}")
+    if positive and not value > 0:
+        raise ModelError(f"{name} must be positive, got {value}")
+    return value
+
+
+class Checked:
+    """Dataclass base whose fields are all checked numbers."""
+
+    positive = ()
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = checked(field.name, getattr(self, field.name),
+                            positive=field.name in self.positive)
+            object.__setattr__(self, field.name, value)
+
+
+# ----------------------------------------------------------------------
+# Gain
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Loop(Checked):
+    """Non-inverting loop with a finite gain and a common-mode gain.
+
+    The amplifier gives vout = a0 (vp - vn) + common (vp + vn) / 2, and
+    the network returns vn = beta vout. Its common mode follows vin, so
+    the common-mode gain enters the closed-loop gain with its sign.
+    """
+    a0: float                  # V/V, differential, output loaded by the network
+    common: float              # V/V, output per volt of input common mode
+    beta: float                # fb over sense, reference source included
+
+    positive = ("a0", "beta")
+
+    def gain(self):
+        return ((self.a0 + self.common / 2)
+                / (1 + self.a0 * self.beta - self.common * self.beta / 2))
+
+    def gain_error(self):
+        return gain_error(self.gain(), self.beta)
+
+    def loop_term(self):
+        return 1 / (1 + self.a0 * self.beta)
+
+    def common_mode_term(self):
+        return -self.common / self.a0
+
+    def a0_db(self):
+        return 20 * math.log10(self.a0)
+
+    def cmrr_db(self):
+        return 20 * math.log10(self.a0 / abs(self.common)) if self.common else math.inf
+
+
+def gain_error(gain, beta):
+    """Shortfall of a closed-loop gain from the network's ideal 1/beta."""
+    return 1 - checked("gain", gain) * checked("beta", beta, positive=True)
+
+
+def difference_pct(model, reference):
+    """Model against reference, in percent of the reference."""
+    model, reference = checked("model", model), checked("reference", reference)
+    if reference == 0:
+        raise ModelError("reference is zero, so no relative difference exists")
+    return 100 * (model - reference) / reference
+
+
+# ----------------------------------------------------------------------
+# Offset before trim
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class OffsetSources(Checked):
+    """Input offset as the sum of its sources.
+
+    Currents are those that the sources leave in out1 with the pair
+    balanced. The input offset is
+
+        vos = (i_a - i_b + d_mirror + i_sink - i_source - d_pair) / gm1
+
+    where d_pair is the pair's own current mismatch. Each random source
+    is a group of devices whose sigma was read from replicas. The
+    buffer's sink copies its source through the bias mirror, so it counts
+    four groups: the source MS and its replica MP6, the sink MK/ML and the
+    vbn diode MN6/MN7.
+    """
+    gm1: float                 # S, one pair device
+    pair_vt: float             # V, sigma of one pair device, as VT
+    mirror_sigma: float        # A, sigma of one degenerated mirror side
+    source_sigma: float        # A, buffer source MS
+    bias_source_sigma: float   # A, its replica MP6 in the bias mirror
+    sink_sigma: float          # A, buffer sink MK/ML
+    bias_sink_sigma: float     # A, vbn diode MN6/MN7
+    mirror_mean: float         # A, output branch less diode branch, nominal
+    buffer_mean: float         # A, sink less source, nominal
+    dac_midscale: float        # A, i_a - i_b, mean of codes 31 and 32
+
+    positive = ("gm1",)
+
+    def terms(self):
+        """(mean, sigma) in volts for each source."""
+        return {
+            "pair":   (0.0, math.sqrt(2) * self.pair_vt),
+            "mirror": (self.mirror_mean / self.gm1,
+                       math.sqrt(2) * self.mirror_sigma / self.gm1),
+            "buffer": (self.buffer_mean / self.gm1,
+                       math.sqrt(self.source_sigma**2 + self.bias_source_sigma**2
+                                 + self.sink_sigma**2 + self.bias_sink_sigma**2) / self.gm1),
+            "dac":    (self.dac_midscale / self.gm1, 0.0),
+        }
+
+    def mean(self):
+        return sum(mean for mean, _ in self.terms().values())
+
+    def sigma(self):
+        return math.sqrt(sum(sigma**2 for _, sigma in self.terms().values()))
+
+
+# ----------------------------------------------------------------------
+# Trim DAC
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Dac(Checked):
+    """Six binary bits of unit sources steered between load_a and out1."""
+    unit: float                # A, nominal unit current
+    unit_sigma: float          # relative sigma of one unit
+    gm1: float                 # S
+
+    positive = ("unit", "gm1")
+
+    def lsb(self):
+        """Input-referred step: one unit leaves load_a and enters out1."""
+        return 2 * self.unit / self.gm1
+
+    def draw(self, random):
+        """Bit currents of one part, 2**bit units each."""
+        return [sum(self.unit * (1 + self.unit_sigma * random.gauss(0, 1))
+                    for _ in range(2**bit))
+                for bit in range(BITS)]
+
+
+def steered(bits, code):
+    """i_a - i_b at a code: a bit at 0 steers to load_a, at 1 to out1."""
+    if not 0 <= code <= TOP_CODE:
+        raise ModelError(f"code {code} is outside 0 to {TOP_CODE}")
+    return sum(current if not code >> bit & 1 else -current
+               for bit, current in enumerate(bits))
+
+
+def trimmed(untrimmed, bits, gm1):
+    """The production search on a modelled part.
+
+    untrimmed is the offset at the mean of codes 31 and 32, where the
+    steered currents cancel for any unit mismatch, so each code adds
+    its own steered current over gm1.
+    """
+    def read_offset(code):
+        return untrimmed + steered(bits, code) / gm1
+    return trim(read_offset, falling=True)
+
+
+# ----------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Noise(Checked):
+    """Input noise density as flicker plus white, S(f) = flicker / f + white."""
+    flicker: float             # V^2
+    white: float               # V^2/Hz, amplifier
+    network: float             # ohm, network seen from fb
+    kelvin: float
+
+    positive = ("kelvin",)
+
+    def network_density(self):
+        return 4 * BOLTZMANN * self.kelvin * self.network
+
+    def density(self, hertz):
+        return self.flicker / hertz + self.white + self.network_density()
+
+    def rms(self, band=BAND):
+        low, high = band
+        power = (self.flicker * math.log(high / low)
+                 + (self.white + self.network_density()) * (high - low))
+        return math.sqrt(power)
+
+
+def fit_noise(hertz, density, bands=(BAND, FLOOR)):
+    """Least-squares flicker and white terms of a density in V^2/Hz.
+
+    Each point is weighted by its own density, so the fit holds its
+    relative error. Only points inside the bands are used: the ECG band
+    sets the flicker term, the floor above the flicker corner the white
+    one. Where the best white term would be negative, the points are
+    flicker alone and the white term is held at zero.
+    """
+    points = [(checked("frequency", f, positive=True), checked("density", s, positive=True))
+              for f, s in zip(hertz, density, strict=True)]
+    points = [(f, s) for f, s in points if any(low <= f <= high for low, high in bands)]
+    if len(points) < 3:
+        raise ModelError(f"{len(points)} noise points in the bands, at least 3 are needed")
+
+    # minimise sum ((flicker / f + white - s) / s)^2
+    a11 = sum((1 / (f * s))**2 for f, s in points)
+    a12 = sum(1 / (f * s * s) for f, s in points)
+    a22 = sum(1 / (s * s) for f, s in points)
+    b1 = sum(1 / (f * s) for f, s in points)
+    b2 = sum(1 / s for f, s in points)
+    determinant = a11 * a22 - a12 * a12
+    if determinant <= 0:
+        raise ModelError("noise points do not separate flicker from white")
+    flicker = (b1 * a22 - b2 * a12) / determinant
+    white = (a11 * b2 - a12 * b1) / determinant
+    if white < 0:
+        return b1 / a11, 0.0
+    return flicker, white
