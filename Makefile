@@ -12,6 +12,7 @@ DRAWN    := amp_input trim_dac
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+JOBS     ?= 4
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, and
 # drops runs that start together unless undo is kept in memory
@@ -20,7 +21,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 MAGIC    := magic -dnull -noconsole \
             -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures schematics check-schematics test typical sim crossings pair-op op-point clean
+.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 pair-op op-point clean
 
 all: netlist layout
 
@@ -91,6 +92,18 @@ crossings: netlist layout
 	signoff sim crossings/crossings.toml openloop unity_loop channel_loop noise channel \
 	  --corner $(CROSSINGS) --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
+
+# the model's parameters at tt, and 10,000 modelled parts trimmed
+trim-yield: netlist layout
+	signoff sim signoff/preamp.toml model --corner tt --out build/trim-yield/run
+	$(PYTHON) -m preamp.trim_yield build/trim-yield/run/spec/model/tt/model.json \
+	  --parts 10000 --seed 1 --histogram build/trim-yield/histogram.csv | tee build/trim-yield/summary.txt
+
+# the trim bench on transistors over 200 mismatch seeds at tt
+mismatch-200: netlist layout
+	signoff sim signoff/preamp.toml trim --corner tt --samples 200 -j $(JOBS) \
+	  --out build/mismatch-200/run > build/mismatch-200.log 2>&1 || { tail -5 build/mismatch-200.log; exit 1; }
+	$(PYTHON) -m preamp.samples build/mismatch-200/run/spec/trim | tee build/mismatch-200/summary.txt
 
 # one pair device at ss, 1.62 V and 0 C, the headroom check made before sizing
 pair-op:
