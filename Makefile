@@ -33,6 +33,10 @@ layout: $(LAYOUTS)
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/pictures.py
 
+# the datasheet's plots, from the benches that they show, and the layouts
+plots: netlist layout
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) plots/plots.py -j $(JOBS)
+
 # each script draws its cell and writes CELL.gds in the folder it runs in
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

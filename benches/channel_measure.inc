@@ -5,6 +5,7 @@
 .control
 set num_threads=1
 tran 5n 100u
+wrdata channel_curve.txt v(vout) v(plate)
 
 * gain from the settled levels before and after the step
 meas tran out_low  avg v(vout) from=30u to=39u
@@ -13,6 +14,13 @@ meas tran in_low   avg v(vin)  from=30u to=39u
 meas tran in_high  avg v(vin)  from=60u to=69u
 let closed_loop_gain = (out_high - out_low) / (in_high - in_low)
 echo "closed_loop_gain = $&closed_loop_gain"
+
+* power-up, the output's last entry into 1 mV of its level before the step
+meas tran out_rest find v(vout) at=39u
+let rest_error = abs(v(vout) - out_rest)
+meas tran powered_at when rest_error=1m fall=last from=0 to=39u
+let power_up_us = powered_at * 1e6
+echo "power_up_us = $&power_up_us"
 
 * settling on the capacitor's plate against its settled value
 meas tran plate_final avg v(plate) from=85u to=90u

@@ -10,6 +10,7 @@
 set num_threads=1
 noise v(vout) vin dec 50 0.5 200
 setplot noise1
+wrdata noise_curve.txt inoise_spectrum
 
 let hz = real(frequency)
 let density = real(inoise_spectrum) * real(inoise_spectrum)

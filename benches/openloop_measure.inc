@@ -27,6 +27,7 @@ else
 end
 
 ac dec 20 0.1 1g
+wrdata openloop_curve.txt vdb(vout) vp(vout)
 meas ac dc_gain_db find vdb(vout) at=1
 meas ac ugb_hz when vdb(vout)=0 fall=1
 let ugb = ugb_hz / 1e6

@@ -53,7 +53,7 @@ run is named.
      - serious
      - Iu = 15 nA (LSB 0.18 mV), search ends with the bracketing compare.
      - trim bench over 20 seeds; tests/test_trim.py
-     - trimmed offset -0.082 to +0.084 mV; tests pass
+     - trimmed offset -0.064 to +0.077 mV; tests pass
    * - R4
      - With no access to the network's top, channel_loop finds no
        crossing.
@@ -90,7 +90,9 @@ run is named.
      - minor
      - The model adds the signed common-mode term.
      - model gain_error_diff_pct
-     - model not built yet (pending)
+     - 0.0003% at tt (run A); the term is +57 ppm of the 1031 ppm error
+       at tt and -6671 and +7609 ppm at the two fs corners at 70 C
+       (doc/datasheet.rst, section 4.4)
    * - R9
      - The buffer's current crosses out1, so source-sink mismatch adds to
        the offset.
@@ -98,7 +100,7 @@ run is named.
      - Source 80/16 um and sink 2 x 16/20 um units, five of each, and a
        full-current replica for vbn.
      - trim bench offset_untrimmed sigma and trim_range
-     - sigma 0.62 mV, 3 sigma over half-range 0.36
+     - sigma 0.58 mV, 3 sigma over half-range -0.33 to 0.29
    * - S1
      - sense tied at the sampling capacitor's plate opens the loop when
        the SAR's switch opens. Run at tt with the channel bench so
@@ -131,8 +133,7 @@ plate in 1.26 us. The low-VT gate is kept for its margin at 1.62 V.
 The landed channel was reviewed with short simulations at corners outside
 CI, a trial as a new user would make it, and a read of the documents
 against the runs. The following table gives those findings with the runs
-that cover them now. R16, the hand-drawn leaf schematics, is not taken up
-yet.
+that cover them now.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,7 @@ yet.
        tests/test_netlists.py fails on any other width.
      - tests/test_netlists.py; LVS of amp_input; the 20-seed trim run
      - tests pass; LVS matches (15 devices); trimmed offset within
-       0.084 mV
+       0.077 mV
    * - R12
      - The feedback network's mismatch spread the gain with a sigma of
        0.038 over 20 seeds.
@@ -203,6 +204,23 @@ yet.
      - the README's commands on a clean clone
      - `make sim BENCH=openloop CORNER=ss_cold` and `make test` run as
        described
+   * - R16
+     - The five leaf cells were typed out from one Python file as grids of
+       devices with net labels and no wires, so neither the topology nor
+       an edit in xschem survived.
+     - minor
+     - bias_mirror, amp_input and amp_output are wired xschem sheets,
+       saved by xschem, with a title block and each size's reason beside
+       its device. trim_dac and feedback_network are wired sheets typed
+       out by cells/trim_dac.py and cells/feedback_network.py, which
+       share cells/sheet.py, and say so on the sheet.
+     - the built netlists before and after the change; LVS of the drawn
+       amp_input; `make check-schematics` for the two typed-out cells
+     - the netlists of amp_input, trim_dac and feedback_network are
+       byte-identical, those of bias_mirror and amp_output hold the same
+       lines in another order, and netgen reports that each pair of
+       netlists matches uniquely; LVS matches (`signoff run
+       signoff/core.toml`); both faults now patch cells/amp_output.sch
 
 3 Review of the degenerated mirror
 ==================================
@@ -238,9 +256,11 @@ table gives the findings.
        at typical, where it is 9.986. The common-mode term is part of the
        model's gain error (R8), and the datasheet must give the gain at
        fs and 70 C.
-     - trim bench with 20 seeds at fs, 1.98 V, 70 C; `make crossings`
-     - channel bench 9.927 to 10.021 at the crossings; datasheet not
-       written (pending)
+     - trim bench with 20 seeds at fs, 70 C; the model bench at the same
+       corners; `make crossings`
+     - 9.872 to 9.920 (1.98 V, low passives) and 9.999 to 10.061
+       (1.62 V, high passives) over 20 seeds; the model's common-mode
+       term is +7609 and -6671 ppm there; doc/datasheet.rst, section 4.3
    * - D2
      - At fs with high passives the offset at code 32 moves by 0.50 mV
        (1.62 V) and 0.59 mV (1.98 V) from 27 to 70 C, so a part trimmed
@@ -250,12 +270,15 @@ table gives the findings.
        typical. The datasheet must give the drift and advise a trim at
        the operating temperature.
      - an offset probe at 0, 27 and 70 C at the fs, sf, tt and ss_hot
-       corners
-     - datasheet not written (pending)
+       corners; the transfer sweep of plots/plots.toml at fs, high
+       passives, 27 and 70 C
+     - 0.50 mV (1.62 V) and 0.59 mV (1.98 V) at code 32, 0.086 mV at
+       tt; doc/datasheet.rst, sections 4.3 and 8.3, which also give the
+       trim step's rise with temperature (+10% at 70 C at tt)
    * - D3
      - doc/design.rst, the R5 row and the README still described the
        earlier 8/2 um mirror over 15.2 kohm and its figures, and the
-       mirror's reason in cells/draw.py gave gm R near 1.5.
+       mirror's reason text in the schematic gave gm R near 1.5.
      - minor
      - The documents and the reason (gm R near 2) were brought to this
        revision's runs.
@@ -289,4 +312,8 @@ corner.
 The results above come from one `signoff run signoff/preamp.toml` at the
 five corners of the limits file and 20 mismatch seeds at tt, with
 amp_input and trim_dac extracted from their layouts, and one `make
-crossings` run, both on the cells of this revision.
+crossings` run, both on the cells of this revision. The R16 comparison
+built the five netlists from the sheets of the previous revision and of
+this one, compared them as files and as sorted lines, and ran netgen on
+each pair; `signoff run signoff/core.toml` then ran DRC and LVS on the
+drawn cells against the new sheets.

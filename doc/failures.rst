@@ -250,13 +250,31 @@ dac --corner tt --samples 20 --schematic`). Two samples exceeded the
 0.5 LSB first set for the row.
 
 Cause: that step sets the MSB's 32 units against the other 31, so it
-carries the mismatch of all 63 units. The 1/8 um units have a current
-sigma near 1.8%, inside the 2% of the plan's budget, and the step's sigma
-is about 8 times that.
+carries the mismatch of all 63 units. The model bench's 64 replica units
+read a current sigma of 3.7% at tt (note 18), so the step's sigma is
+about 8 times that, near 0.29 LSB.
 
 Fix: none in the circuit. The row dac_dnl holds the DAC to 1 LSB, where it
 is monotonic and the trimmed residual of LSB/2 plus DNL stays at 1.5 LSB
 (0.27 mV at a 0.18 mV LSB), inside the 0.3 mV of the trim row. On the
 extracted trim_dac the same 20 samples read at most 0.48 LSB (`signoff run
 signoff/core.toml`), and the trim bench's trimmed offsets are within
-0.084 mV (`signoff run signoff/preamp.toml`).
+0.077 mV (`signoff run signoff/preamp.toml`).
+
+18 DAC unit mismatch above its budget
+=====================================
+
+Seen: the model bench's replica run gives the 1/8 um DAC unit a current
+sigma of 3.72% at tt (`make trim-yield`, doc/records.rst), against the
+plan's budget of 2% for the trim step (review finding R3).
+
+Cause: the units carry 15 nA, deep in weak inversion, where a unit's
+current moves by gm/I, about 1/(n UT) or 28 per volt, times its VT
+mismatch. The 3.7% is therefore about 1.3 mV of VT sigma on the unit's
+8 um2, and the 2% budget would need about 3.5 times that area.
+
+Fix: none in the circuit. The budget served the trim row, and the row
+holds with margin. Over 10,000 modelled parts with their own drawn DACs
+the largest trimmed offset is 0.154 mV, and over 200 seeds on transistors
+it is 0.118 mV (`make mismatch-200`), against 0.3 mV. A larger unit would
+cost DAC area, which is 5,217 um2 now.

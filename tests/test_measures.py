@@ -178,6 +178,17 @@ def test_channel_rising(tmp_path):
     assert read_value(text, "settling_us") == pytest.approx(TAU * math.log(0.9 / 1e-3), abs=0.005)
     assert read_value(text, "open_switch_shift_mv") == pytest.approx(1.5, abs=0.01)
 
+    # the ramp to 0.95 V over 5 us is within 1 mV of its rest 5.3 ns early
+    assert read_value(text, "power_up_us") == pytest.approx(5 * 0.949 / 0.95, abs=0.002)
+
+
+def test_channel_slow_power_up(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_slow_rest")
+
+    # 0.94 V at 5 us, then 10 mV more by 39 us, so 0.949 V at 35.6 us
+    assert not has_error(text)
+    assert read_value(text, "power_up_us") == pytest.approx(5 + 0.9 * 34, abs=0.002)
+
 
 def test_channel_ignores_hold(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_hold")
@@ -204,6 +215,9 @@ def test_channel_falling_with_kick(tmp_path):
     assert read_value(text, "closed_loop_gain") == pytest.approx(gain, abs=1e-4)
     assert read_value(text, "settling_us") == pytest.approx(settling, abs=0.005)
     assert read_value(text, "open_switch_shift_mv") == pytest.approx(0.8, abs=0.01)
+
+    # the lower window's 2 mV drift ends 1 mV short of 1.4485 V at 34.5 us
+    assert read_value(text, "power_up_us") == pytest.approx(34.5, abs=0.002)
 
 
 @pytest.mark.parametrize("case", ["channel_slow", "channel_creep"])

@@ -1,0 +1,518 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst  autumn-preamp channel datasheet
+.. ----------------------------------------------------------------------
+
+=====================================================================
+autumn-preamp: trimmed gain-of-10 biopotential preamplifier, SKY130
+=====================================================================
+
+1 Features
+==========
+
+- Closed-loop gain of 10 (9.986 at tt) set by ten matched res_high_po units
+- Input noise of 3.24 uVrms from 0.5 to 150 Hz at tt, 3.87 uVrms worst
+- Input offset within 0.12 mV after trim over 200 mismatch seeds, from
+  0.64 mV sigma before trim
+- 6-bit offset trim with a 0.175 mV step, set through static CMOS pins
+- Drives a SAR converter's 10 pF sampling capacitor directly, settling to
+  1 mV in 1.53 us at worst
+- 0.316 mW from 1.8 V at tt, 1.62 V to 1.98 V and 0 C to 70 C
+- Two-stage amplifier with current-buffer (Ahuja) compensation, 76 dB open
+  loop gain and 5.2 MHz unity-gain bandwidth at worst
+- Python model of gain error, offset and noise, fed by block simulations
+
+2 Description
+=============
+
+autumn-preamp is the front-end channel of a wearable ECG patch. It
+amplifies the AC-coupled electrode signal by 10 about a 0.6 V reference
+and drives the sampling capacitor of a multiplexed SAR converter. A 6-bit
+current DAC in the first-stage load cancels the amplifier's input offset,
+and a production procedure picks its code by binary search on the output.
+
+The amplifier is a two-stage CMOS op-amp in a non-inverting loop. A
+pfet_01v8_lvt pair drives a degenerated low-VT NMOS mirror, and an NMOS
+common-source second stage drives the output. The compensation capacitor
+returns through a PMOS common-gate buffer, so its feedforward path is cut
+and the output pole moves above the unity-gain frequency.
+
+The channel is drawn in the SkyWater SKY130 PDK (sky130A) with 1.8 V
+devices, res_high_po_2p85 resistors and cap_mim_m3_1 capacitors.
+
+2.1 Block diagram
+-----------------
+
+The blocks and their connections are shown below. Each block is one leaf
+cell in cells/.
+
+::
+
+                 iref (5 uA)
+                    |
+              +-------------+  vbp, vbn, vbt
+              | bias_mirror |----------------------------------+
+              +-------------+                                  |
+                 +-----------+  out1  +------------------+     |
+   vin --------->| amp_input |------->| amp_output       |-----+--> vout --/ --+
+   fb ---------->| lvt pair, |<-------| M6, M7, Cc and   |     |     sampling  |
+             +-->| degen.    |        | common-gate      |     |     switch  10 pF
+             |   | mirror    |        | buffer           |     |
+             |   +-----------+        +------------------+     |
+             |     ^ load_a ^ out1                             |
+             |   +-----------+                                 |
+             |   | trim_dac  |<-- trim5..trim0                 |
+             |   +-----------+                                 |
+             |   +------------------+                          |
+             +---| feedback_network |<-- sense, tied to vout ahead of the switch
+                 +------------------+--- ref (0.6 V)
+
+3 Pin functions
+===============
+
+The ports of preamp_channel are listed in the following table.
+
+========== ========= =========================================================
+Pin        Type      Function
+========== ========= =========================================================
+vdd        supply    1.62 V to 1.98 V
+vss        supply    ground
+iref       input     bias current, 5 uA sourced from vdd
+ref        input     0.6 V reference, input common mode and foot of the network
+vin        input     AC-coupled electrode signal, biased at ref
+vout       output    amplifier output, to the sampling switch
+sense      input     top of the feedback network, tied to vout (section 8.1)
+trim5..0   input     trim code, trim5 the MSB, static CMOS levels
+========== ========= =========================================================
+
+4 Specifications
+================
+
+4.1 Recommended operating conditions
+------------------------------------
+
+The channel is signed off over the conditions of the following table.
+Nothing outside them was simulated, and no absolute maximum ratings are
+given beyond the kit's own for its 1.8 V devices.
+
+=================================== ======== ======== ======== ======
+Condition                           Min      Typ      Max      Unit
+=================================== ======== ======== ======== ======
+Supply vdd                          1.62     1.8      1.98     V
+Temperature                         0        27       70       C
+Bias current into iref                       5                 uA
+Reference on ref                             0.6               V
+Load on vout, sampling capacitor             10                pF
+Signal at vout about ref            0                 0.5      V
+=================================== ======== ======== ======== ======
+
+The last row is the step that the channel and trim benches apply (50 mV
+in, 0.5 V out, positive only); the output swing beyond it was not
+characterised.
+
+4.2 Electrical characteristics
+------------------------------
+
+The following table gives each figure over the five sign-off corners
+(tt; ss at 1.62 V with high passives, 0 and 70 C; ff at 1.98 V with low
+passives, 0 and 70 C). Minimum and maximum are taken over those corners
+and typical is tt, 1.8 V, 27 C. Rows held only at tt give the tt figure.
+Source "extracted" means that amp_input and trim_dac are simulated from
+their extracted layouts (capacitance only) and the other cells from their
+schematics with estimated wire loads. Run A is `signoff run
+signoff/preamp.toml` (part of `make test`), run B `make mismatch-200`,
+run C `make trim-yield`, run D the model bench of run A, run E `signoff
+run signoff/core.toml`, and run G the trim transfer at tt over
+temperature and supply (section 8.3), all on this revision.
+
+============================================ =========== ======== ======== ======== ====== ============ ===
+Parameter                                    Limit       Min      Typ      Max      Unit   Source       Run
+============================================ =========== ======== ======== ======== ====== ============ ===
+Open-loop DC gain, network and 10 pF load    >= 66       76.2     80.2     81.8     dB     extracted    A
+Unity-gain bandwidth, 10 pF                  >= 4        5.17     5.89     6.59     MHz    extracted    A
+Phase margin, unity gain, 0.6 V, 10 pF       >= 60       64.8     70.6     75.8     deg    extracted    A
+Phase margin, gain of 10, 10 pF              >= 60       78.2     78.8     79.5     deg    extracted    A
+CMRR at DC (stretch)                         >= 80                84.9              dB     extracted    A
+Closed-loop gain at DC                       9.9 to 10.1          9.986             V/V    extracted    A
+Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.958             10.018   V/V    extracted    A
+Closed-loop gain, 3 sigma over 200 seeds                 9.960             10.013   V/V    extracted    B
+Input noise, 0.5 to 150 Hz, .noise           <= 6        2.83     3.24     3.87     uVrms  extracted    A
+Supply power                                 <= 0.4               0.316             mW     extracted    A
+Settling to 1 mV on the 10 pF plate          <= 5        1.25     1.37     1.53     us     extracted    A
+Power-up to 1 mV of the rest level                       15.8     16.2     16.7     us     extracted    A
+Offset before trim, sigma of 20 seeds        reported             0.580             mV     extracted    A
+Offset before trim, sigma of 200 seeds                            0.642             mV     extracted    B
+Offset before trim, sigma                                         0.696             mV     model        C
+Offset after trim, 20 seeds                  within 0.3  -0.064            0.077    mV     extracted    A
+Offset after trim, 200 seeds                             -0.091            0.118    mV     extracted    B
+Offset after trim, 10,000 modelled parts                 -0.154            0.144    mV     model        C
+Untrimmed offset over half-range, 3 sigma    within 0.75 -0.334            0.291           extracted    A
+Trim step, input-referred                                         0.175             mV     model        C
+Model gain error against the transistors     within 10%           0.0003            %      model        D
+First-stage transconductance                 >= 110      147               178      uS     extracted    E
+Trim DAC DNL, 20 seeds                       <= 1                          0.48     LSB    extracted    E
+============================================ =========== ======== ======== ======== ====== ============ ===
+
+CMRR is a stretch row, held at tt alone. The model bench measures it at
+every corner (section 4.4), and it is lowest at ff_hot, 57.6 dB, where the
+pair's output conductance is highest; it enters the gain error through
+the common-mode term (section 6.4).
+
+The project's own rows hold the operating margins at every sign-off
+corner. The following table gives them from run A.
+
+============================================ =========== ======== ======== ====== ============
+Parameter                                    Limit       Worst    Corner   Unit   Source
+============================================ =========== ======== ======== ====== ============
+Tail VSD above its saturation voltage        >= 50       204      ss_cold  mV     extracted
+Pair VSD above its saturation voltage        >= 80       215      ff_hot   mV     extracted
+Lowest buffer node, plate at 0 V             >= -300     -27      ff_hot   mV     extracted
+Shift of vout while the switch is open       <= 2        0.0005   tt       mV     extracted
+============================================ =========== ======== ======== ====== ============
+
+4.3 Outside the sign-off corners
+--------------------------------
+
+The binding rows also hold at nine crossing corners (fast at 1.62 V and
+hot, slow with low passives, and the PDK's skewed fs and sf sets), which
+doc/crossings.rst lists from `make crossings`. Two figures move there
+beyond what the specification holds at tt.
+
+The closed-loop gain depends on the common-mode term at the fs corner and
+70 C, where the pair's output conductance takes the CMRR to about 42 dB.
+Its sign follows the supply and resistor corner, so the gain is high with
+high passives at 1.62 V and low with low passives at 1.98 V. The
+following table gives the gain over 20 seeds from `signoff sim
+crossings/crossings.toml trim --corner fs_1v62_hot_high,fs_1v98_hot_low
+--samples 20` (extracted), beside the model's common-mode term from the
+model bench at the same corners.
+
+================================ ================= ====================== ======================
+Corner                           Gain, 20 seeds    Common-mode term       Loop term
+================================ ================= ====================== ======================
+fs, 1.62 V, 70 C, high passives  9.999 to 10.061   -6671 ppm              3091 ppm
+fs, 1.98 V, 70 C, low passives   9.872 to 9.920    +7609 ppm              3433 ppm
+tt, 1.8 V, 27 C (run A)          9.967 to 10.004   +57 ppm                974 ppm
+================================ ================= ====================== ======================
+
+The offset drifts with temperature most at fs with high passives. The
+following table gives the input offset at code 32 from `signoff sim
+plots/plots.toml transfer` with `--at temp=27,70` (extracted, no
+mismatch). A part trimmed at 27 C and used at 70 C at fs can therefore
+miss the 0.3 mV of the trim row, and section 8.3 gives the remedy.
+
+================================ ============= ============= =============
+Corner                           27 C          70 C          Drift
+================================ ============= ============= =============
+fs, 1.62 V, high passives        -0.550 mV     -1.054 mV     -0.50 mV
+fs, 1.98 V, high passives        -0.628 mV     -1.218 mV     -0.59 mV
+tt, 1.8 V                        -0.304 mV     -0.390 mV     -0.086 mV
+================================ ============= ============= =============
+
+4.4 Model against the transistors
+---------------------------------
+
+The model (section 6.5) is compared with the channel's own closed-loop
+gain in the same bench. The following table gives the comparison from
+`signoff sim crossings/crossings.toml model` at seven corners
+(extracted), of which the specification holds the tt row.
+
+================== ======== ======== =============== ============= =============
+Corner             A0       CMRR     Gain, model     Gain error    Difference
+================== ======== ======== =============== ============= =============
+tt                 80.2 dB  84.9 dB  9.9852          0.1031 %      0.0003 %
+ss_cold            81.8 dB  82.0 dB  9.9886          0.0736 %      0.0005 %
+ss_hot             80.5 dB  73.4 dB  9.9888          0.0732 %      0.0006 %
+ff_cold            79.3 dB  69.3 dB  9.9804          0.1423 %      0.0001 %
+ff_hot             76.2 dB  57.6 dB  9.9663          0.2861 %      0.0001 %
+fs, 1.62 V, 70 C   70.2 dB  43.5 dB  10.032          -0.3572 %     0.0000 %
+fs, 1.98 V, 70 C   69.3 dB  42.4 dB  9.8852          1.0974 %      0.0000 %
+================== ======== ======== =============== ============= =============
+
+Without its common-mode term the model would miss the tt gain error by
+5.5% (974 ppm against 1031 ppm). At the fs corners that term is larger
+than the loop term, and at 1.62 V it turns the error negative.
+
+5 Typical performance characteristics
+=====================================
+
+The plots are written by `make plots` (plots/plots.py), which runs the
+benches that it plots. Every curve is from the extracted core at tt, 1.8 V
+and 27 C unless its legend names another corner.
+
+.. figure:: openloop.png
+
+   Figure 1. Open-loop gain and phase with the network and 10 pF, at tt,
+   ss_hot (lowest UGB) and ff_hot (lowest A0). openloop bench.
+
+.. figure:: noise.png
+
+   Figure 2. Input-referred noise density of the channel (.noise, noise
+   bench) and the model's flicker-plus-white fit with the network's
+   thermal noise. The shaded band is 0.5 to 150 Hz. The channel's
+   flicker noise falls slightly faster than 1/f, which the two-term fit
+   does not follow, so the curves part by about 20% at 0.5 Hz while the
+   integrated figures agree within 2%.
+
+.. figure:: settling.png
+
+   Figure 3. vout and the sampling plate as the switch connects a plate
+   at 0.2 V. channel bench.
+
+.. figure:: trim_transfer.png
+
+   Figure 4. Input offset against trim code, no mismatch. transfer bench
+   of plots/plots.toml.
+
+.. figure:: offset_histogram.png
+
+   Figure 5. Input offset before and after trim, 200 mismatch seeds on
+   transistors (trim bench) and 10,000 modelled parts.
+
+6 Theory of operation
+=====================
+
+6.1 Amplifier
+-------------
+
+The first stage is the lvt pair MP1/MP2 (200/4 um, 20 fingers each) on a
+25 uA tail MP0, loaded by the mirror MN1/MN2 (two 12/2 um lvt units a
+side) with 10 kohm of res_high_po degeneration under each side. The pair
+runs near weak inversion, with gm1 = 168 uS at tt, so it keeps its
+headroom at 1.62 V with the input at 0.6 V. The degeneration lowers the
+mirror's flicker noise and mismatch against the pair's without the area
+that an undegenerated mirror would need, which would put a pole-zero
+doublet near the unity-gain frequency.
+
+The second stage is M6 (eight 7/1 um units) with the source M7 (eighteen
+20/4 um units, 91 uA). Cc (cap_mim_m3_1, 47 x 47 um, 4.4 pF) returns from
+vout to node x, the source of the common-gate buffer MB, whose drain
+drives out1. MB has its own source MS into x and its own sink MK/ML from
+out1, matched to the bias mirror's replicas so the two track across
+corners. Because Cc no longer carries the feedforward current, the
+right-half-plane zero of a plain Miller capacitor is gone, and the output
+pole moves to about gm6 Cc / (C1 (CL + Cc)). The unity-gain frequency is
+gm1 / (2 pi Cc).
+
+The bias mirror takes the 5 uA on iref and makes vbp for every PMOS
+source, vbn for the buffer sink and vbt for the DAC units. No block is
+self-biased, so the channel needs no start-up circuit.
+
+6.2 Feedback network
+--------------------
+
+The network is ten res_high_po_2p85 units of 174 um (20 kohm each), nine
+from sense to fb and one from fb to ref. The ideal gain is set by the
+count of units, so it does not move with the sheet resistance, and its
+spread comes from the units' mismatch.
+
+6.3 Offset trim
+---------------
+
+The DAC holds 63 unit sources (1/8 um, 15 nA each) in binary groups. Each
+bit steers its group to load_a (the mirror's diode side) while it is 0 and
+to out1 while it is 1, so the total current is the same at every code and
+a higher code lowers vout. One unit moved from one side to the other
+changes the input offset by 2 Iu / gm1, 0.175 mV.
+
+6.4 Gain error
+--------------
+
+The amplifier gives vout = A0 (vp - vn) + Acm (vp + vn) / 2, and the
+network returns vn = beta vout with beta = (R2 + Rref) / (R1 + R2 + Rref),
+where Rref is the reference's source resistance. In the non-inverting loop
+the common mode follows vin, so the closed-loop gain is
+
+    G = (A0 + Acm / 2) / (1 + A0 beta - Acm beta / 2)
+
+and its error against the ideal 1/beta is close to
+
+    1 - G beta = 1 / (1 + A0 beta) - Acm / A0
+
+The second term is the signed reciprocal of the CMRR. It is 6% of the
+error at tt and the larger part at the fs corners (section 4.3).
+
+6.5 Model
+---------
+
+preamp/model.py computes the channel's gain error, its offset before and
+after trim, and its noise from the equations of this section. The model
+bench (benches/model.py) takes every parameter from block simulations at
+the corner of its run, through the same netlists as the other benches.
+
+- The open-loop amplifier, with the network and 10 pF on its output, gives
+  A0 and Acm at 1 Hz and the input noise density.
+- The network alone gives beta and its source resistance at fb.
+- The DAC alone, with its outputs held at the amplifier's load_a and out1,
+  gives the unit current and its midscale term.
+- Replicas of each offset source on the amplifier's own node voltages, 64
+  of each, give the nominal currents and, with mismatch on, each source's
+  sigma.
+
+The input offset before trim is the sum of its sources,
+
+    vos = (i_a - i_b + d_mirror + i_sink - i_source - d_pair) / gm1
+
+where d_pair and d_mirror are the pair's and the mirror's current
+mismatch, i_sink - i_source is the buffer's sink against its source
+(four matched groups), and i_a - i_b is the DAC's steered current, which
+cancels in the mean of codes 31 and 32 for any unit mismatch. After trim
+the model runs the production search of preamp/trim.py on a DAC whose 63
+units are drawn from the replicas' unit sigma.
+
+The noise is the amplifier's density fitted as flicker over frequency plus
+white, integrated from 0.5 to 150 Hz, with 4kT times the network's source
+resistance added. The fit takes the flicker term from the points from 0.5
+to 150 Hz and the white term from those from 10 to 100 kHz, above the
+flicker corner. At tt it gives 1316 nV/rtHz at 1 Hz and a white floor of
+28.3 nV/rtHz, and the model gives 3.17 uVrms against 3.24 uVrms from the
+noise bench (run D against run A).
+
+7 Port from the 0.25 um design
+==============================
+
+The channel is a port of the design in *Two-stage CMOS op-amp as a
+universal sensor pre-amplifier*, section IV and Table 2, at 2.5 V in a
+0.25 um process. The following table gives each change and its reason.
+
+====================== ======================== ============================ ================================================
+Quantity               0.25 um design           autumn-preamp                Reason
+====================== ======================== ============================ ================================================
+Supply                 2.5 V                    1.8 V, 1.62 V minimum        the PDK's 1.8 V devices, and a patch battery
+Input pair             2.5/0.5 um, 1.25 um2     200/4 um lvt, 800 um2        the pair's VT mismatch, 0.54 mV for the pair,
+                                                                             is the largest offset term and must stay
+                                                                             well inside the trim range; the lvt device
+                                                                             keeps the tail in saturation at 1.62 V, 0 C
+Device lengths         0.5 um throughout        4 um pair, tail and M7;      flicker noise, matching and gain where the
+                                                16 to 40 um bias stacks;     signal is slow, short devices only where
+                                                1 um M6; 0.5 um buffer       the output pole and the buffer need speed
+Cc against CL          2 pF for 10 pF (0.2)     4.4 pF for 10 pF (0.44)      set by UGB = gm1 / (2 pi Cc), because the
+                                                                             current buffer moves the output pole away,
+                                                                             rather than by the 0.22 CL rule of the
+                                                                             plain Miller procedure (section IV, step 2)
+====================== ======================== ============================ ================================================
+
+8 Application information
+=========================
+
+8.1 Connecting sense
+--------------------
+
+sense must join vout on the amplifier's side of the SAR's sampling
+switch, never on the sampling capacitor's plate. With sense on the plate
+the loop opens whenever the switch opens for conversion, vout runs to a
+rail and the network discharges the held sample. With sense at vout the
+output moves by 0.0005 mV while the switch is open (run A), and the
+10 pF plate settles to 1 mV within 1.53 us of the switch closing.
+
+8.2 Trim procedure
+------------------
+
+The production procedure in preamp/trim.py reads the input-referred offset
+as (vout - ref) / G at a code, with G measured by a 10 mV input step at
+midscale. It first checks that the offset changes sign between codes 0
+and 63, then sets the bits from the MSB down, keeping a bit while the
+offset is still positive with it set. It finally reads the two codes that
+bracket the zero crossing and keeps the one with the smaller offset, so
+the residual is at most half a step plus the DNL at that code. The code
+is then held on trim5..trim0. benches/trim.py runs the same procedure on
+the simulated channel.
+
+8.3 Trim temperature
+--------------------
+
+The trim step is a current against gm1. iref is constant, so the unit
+current is too, while gm1 of a pair near weak inversion falls as the
+temperature rises. The step therefore grows with temperature, and the
+correction that a code makes grows with it. The following table gives
+the nominal part (no mismatch) at tt, trimmed at 27 C and 1.8 V to code
+30, from run G, `signoff sim plots/plots.toml transfer --corner tt --at
+temp=0,27,70 --at vdd=1.62,1.8,1.98` (extracted).
+
+====================== ============ ============ ============
+Condition              Offset at    Shift from   Trim step
+                       code 30      27 C, 1.8 V
+====================== ============ ============ ============
+0 C, 1.62 to 1.98 V    0.031 to     -0.011 to    0.162 to
+                       0.068 mV     +0.025 mV    0.163 mV
+27 C, 1.62 to 1.98 V   0.026 to     -0.017 to    0.175 to
+                       0.062 mV     +0.020 mV    0.176 mV
+70 C, 1.62 to 1.98 V   -0.029 to    -0.071 to    0.193 to
+                       0.014 mV     -0.028 mV    0.194 mV
+====================== ============ ============ ============
+
+The trim step is the range from code 0 to code 63 over 63. It is 7% below
+its 27 C value at 0 C and 10% above it at 70 C, so a part whose untrimmed
+offset is Vos drifts after trim by about -0.07 Vos at 0 C and +0.10 Vos at
+70 C, besides the nominal part's own shift in the table. A part 3 sigma
+out (1.9 mV from the 200-seed sigma of run B) so moves by about 0.19 mV
+at 70 C, which with its residual of up to 0.15 mV can pass the 0.3 mV of
+the trim row; that row is held at 27 C alone. At the fs corner with high
+passives even the nominal part moves by 0.59 mV from 27 to 70 C (section
+4.3). A part that must hold 0.3 mV over temperature is best trimmed at its
+operating temperature, or biased with an iref that rises with absolute
+temperature, which holds the step; neither was simulated here.
+
+8.4 Power-up
+------------
+
+The bias comes from iref, and the channel starts from a supply ramp with
+no start-up circuit. In the channel bench the supply and the trim code
+ramp up together over 5 us, with the 5 uA of iref and the 0.6 V of ref
+present from the start, and vout comes within 1 mV of
+its rest level 16.2 us after the ramp starts at tt, and 15.8 us (ff_cold)
+to 16.7 us (ss_hot) over the sign-off corners (run A). A conversion
+should not start before then.
+
+9 Layout
+========
+
+amp_input and trim_dac are drawn by the Magic scripts in layout/ from
+the PDK's device generators. The pair is an ABBA/BAAB array of 40 fingers
+with dummies in one n-well on the tail, and the DAC is a 7 x 9
+common-centroid array with the LSB at the centre and a ring of 36 dummies.
+Both pass DRC and LVS in run E.
+
+.. figure:: amp_input.png
+
+   Figure 6. amp_input, 155.7 x 73.4 um.
+
+.. figure:: trim_dac.png
+
+   Figure 7. trim_dac, 104.3 x 50.0 um.
+
+10 Verification status
+======================
+
+Every row of the specification is met in run A, the cells' own rows and
+DRC and LVS in run E, and signoff/pending, which CI prints, is empty.
+What was not run is listed here.
+
+- Antenna and density rules are not run on the drawn cells.
+- bias_mirror, amp_output and feedback_network have no layout; they are
+  simulated from their schematics with estimated wire loads.
+- Extraction is of capacitance only; the wire resistance of the drawn
+  cells is not extracted.
+- Noise is from .noise, because ngspice has no noise in transient; the
+  channel has no clocked block inside it.
+- Each sign-off corner is run once, and mismatch is sampled at tt alone
+  (20 seeds in CI, 200 in run B).
+
+Three planted faults, each a patch applied to a copy, check that the
+sign-off sees a designer's slip. Each is caught in its run.
+
+=============== ================================== ===================== ============
+Fault           Slip                               Caught by             Run
+=============== ================================== ===================== ============
+miller_cc       Cc returned to out1 as a plain     phase margin          A
+                Miller capacitor
+m7_min_length   M7 at the kit's minimum length,    DC gain, with no      A
+                0.15 um                            value at any corner
+pair_fingers    one pair finger wired to the       LVS                   E
+                other side in the layout
+=============== ================================== ===================== ============
+
+The M7 fault also moves the model: with it, the model bench prints an A0
+of -18.1 dB at tt and -21.8 dB at ff_hot, against 80.2 and 76.2 dB
+without it (`signoff sim signoff/preamp.toml model --corner tt,ff_hot` on
+a patched copy). The gain difference stays below 1e-10 %, because model
+and transistors share the broken amplifier.
