@@ -3,26 +3,19 @@
 # transfer.py  channel offset at every trim code
 # ----------------------------------------------------------------------
 
-import importlib.util
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from preamp import benches                          # noqa: E402
 from preamp.ngspice import Simulator, SpiceError   # noqa: E402
 from preamp.trim import TOP_CODE                   # noqa: E402
 
 
-def trim_bench():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def main():
-    bench = trim_bench()
+    bench = benches.load("trim")
     folder = Path(bench.environment("SIGNOFF_DIR"))
     deck = bench.write_deck(folder)
 

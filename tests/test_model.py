@@ -2,26 +2,19 @@
 # test_model.py  unit tests of the channel model and its bench
 # ----------------------------------------------------------------------
 
-import importlib.util
 import math
 import random
-from pathlib import Path
 
 import pytest
 
+from preamp import benches
 from preamp.model import (BOLTZMANN, Dac, Loop, ModelError, Noise, OffsetSources,
                           difference_pct, fit_noise, gain_error, steered, trimmed)
 from preamp.ngspice import SpiceError
 
-ROOT  = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-
 
 def load_bench_model():
-    spec = importlib.util.spec_from_file_location("bench_model", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return benches.load("model")
 
 
 # ----------------------------------------------------------------------
@@ -275,3 +268,9 @@ def test_chain_runs_from_top_to_bottom():
     lines = bench.chain([unit, unit, unit], "xc", "top", "bottom")
     nodes = [line.split()[1:3] for line in lines]
     assert nodes == [["top", "xc_1"], ["xc_1", "xc_2"], ["xc_2", "bottom"]]
+
+
+def test_bench_loader_refuses_an_absent_bench():
+    with pytest.raises(FileNotFoundError):
+        benches.load("absent")
+    assert callable(benches.load("model").build)

@@ -2,7 +2,6 @@
 # test_ngspice.py  unit tests of the ngspice simulator and readers
 # ----------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import signal
@@ -11,17 +10,14 @@ from pathlib import Path
 
 import pytest
 
+from preamp import benches
 from preamp.ngspice import Simulator, SpiceError, read_value
 
-ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def load_bench_trim():
-    spec = importlib.util.spec_from_file_location("bench_trim", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return benches.load("trim")
 
 
 def ngspice_children():
