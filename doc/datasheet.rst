@@ -445,7 +445,7 @@ its 27 C value at 0 C and 10% above it at 70 C, so a part whose untrimmed
 offset is Vos drifts after trim by about -0.07 Vos at 0 C and +0.10 Vos at
 70 C, besides the nominal part's own shift in the table. A part 3 sigma
 out (1.9 mV from the 200-seed sigma of run B) so moves by about 0.19 mV
-at 70 C, which with its residual of up to 0.15 mV can pass the 0.3 mV of
+at 70 C, which with its residual of up to 0.15 mV can go beyond the 0.3 mV of
 the trim row; that row is held at 27 C alone. At the fs corner with high
 passives even the nominal part moves by 0.59 mV from 27 to 70 C (section
 4.3). A part that must hold 0.3 mV over temperature is best trimmed at its
