@@ -4,17 +4,19 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
 import os
 import re
 import statistics
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from preamp.model import (Dac, Loop, ModelError, Noise, OffsetSources,  # noqa: E402
-                          difference_pct, fit_noise, gain_error)
+                          Stages, difference_pct, fit_noise, gain_error)
 from preamp.ngspice import SpiceError, read_value, run_batch          # noqa: E402
 from preamp.trim import MIDSCALE                                      # noqa: E402
 
@@ -76,7 +78,7 @@ let out1 = v(xamp.out1)
 let load_a = v(xamp.load_a)
 let x = v(xamp.xoutput.x)
 let xr = v(xbias.xr)
-print v(vdd) v(vin) v(vbp) v(vbn) v(vbt) tail out1 load_a x xr
+print v(vdd) v(vin) v(inn) v(vout) v(vbp) v(vbn) v(vbt) tail out1 load_a x xr
 
 ac lin 1 1 1
 let differential_gain = real(v(vout))
@@ -125,7 +127,8 @@ set num_threads=1
 set numdgt=12
 ac lin 1 1 1
 let beta = real(v(fb))
-print beta
+let network_g = -real(i(vsense))
+print beta network_g
 alter @vsense[acmag] = 0
 alter @ifb[acmag] = 1
 ac lin 1 1 1
@@ -140,22 +143,104 @@ DAC = """\
 xbias  vdd vss iref vbp vbn vbt  bias_mirror
 xtrim  vdd vss vbt trim0 trim1 trim2 trim3 trim4 trim5 trim_a trim_b  trim_dac
 vheld_a trim_a 0   {load_a}
-vheld_b trim_b 0   {out1}
+vheld_b trim_b 0   {out1} ac 0
 
 .control
 set num_threads=1
 set numdgt=12
 {codes}
+{midscale}
+op
+let dac_a_current = i(vheld_a)
+let dac_b_current = i(vheld_b)
+print dac_a_current dac_b_current
+alter @vheld_b[acmag] = 1
+ac lin 1 1 1
+let dac_g = -real(i(vheld_b))
+print dac_g
 .endc
 .end
 """
+
+
+# amp_input alone, out1 held: its Norton current for a differential and a
+# common-mode input, then its own conductance at out1. The DAC's share at
+# midscale is fed into load_a, so the mirror carries its channel current.
+INPUT_STAGE = """\
+vdd    vdd   0     {vdd}
+vss    vss   0     0
+vbp    vbp   0     {vbp}
+idac   0     load_a {dac_a}
+vinp   inp   0     {inp} ac 0.5
+vinn   inn   0     {inn} ac 0.5 180
+vout1  out1  0     {out1} ac 0
+xinput vdd vss vbp inp inn out1 load_a  amp_input
+
+.control
+set num_threads=1
+set numdgt=12
+op
+let input_current = i(vout1)
+print input_current
+ac lin 1 1 1
+let input_gm = real(i(vout1))
+print input_gm
+alter @vinp[acmag] = 1
+alter @vinn[acmag] = 1
+alter @vinn[acphase] = 0
+ac lin 1 1 1
+let input_common_gm = real(i(vout1))
+print input_common_gm
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vout1[acmag] = 1
+ac lin 1 1 1
+let input_g = -real(i(vout1))
+print input_g
+.endc
+.end
+"""
+
+# amp_output alone, vout held: M6's current per volt at out1, the buffer
+# and sink at out1, then M6 and M7 at vout
+OUTPUT_STAGE = """\
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+vbp     vbp   0     {vbp}
+vbn     vbn   0     {vbn}
+vout1   out1  0     {out1} ac 1
+vvout   vout  0     {vout} ac 0
+xoutput vdd vss vbp vbn out1 vout  amp_output
+
+.control
+set num_threads=1
+set numdgt=12
+op
+let output_current = -i(vout1)
+print output_current
+ac lin 1 1 1
+let output_gm = real(i(vvout))
+let output_g = -real(i(vout1))
+print output_gm output_g
+alter @vout1[acmag] = 0
+alter @vvout[acmag] = 1
+ac lin 1 1 1
+let stage2_g = -real(i(vvout))
+print stage2_g
+.endc
+.end
+"""
+
+
+def code_setting(vdd, code):
+    return [f"alter vt{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(6)]
 
 
 def code_runs(vdd, codes):
     """One operating point per code, printing the steered current."""
     lines = []
     for code in codes:
-        lines += [f"alter vt{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(6)]
+        lines += code_setting(vdd, code)
         lines += ["op", f"let steered_{code} = i(vheld_a) - i(vheld_b)", f"print steered_{code}"]
     return "\n".join(lines)
 
@@ -332,8 +417,8 @@ class Runs:
     def amplifier(self):
         text = self.run("amplifier", "open-loop amplifier, gain, common mode and noise",
                         BOARD + AMPLIFIER)
-        op = read_all(text, ["v(vdd)", "v(vin)", "v(vbp)", "v(vbn)", "v(vbt)",
-                             "tail", "out1", "load_a", "x", "xr"])
+        op = read_all(text, ["v(vdd)", "v(vin)", "v(inn)", "v(vout)", "v(vbp)", "v(vbn)",
+                             "v(vbt)", "tail", "out1", "load_a", "x", "xr"])
         differential = read_value(text, "differential_gain")
         common = read_value(text, "common_gain")
         spectrum = read_spectrum(self.folder / "amplifier_noise.txt")
@@ -345,13 +430,27 @@ class Runs:
 
     def network(self):
         text = self.run("network", "feedback ratio and source resistance at fb", NETWORK)
-        return read_value(text, "beta"), read_value(text, "network")
+        return read_all(text, ["beta", "network_g", "network"])
 
     def dac(self, op):
         body = BOARD + DAC.format(load_a=op["load_a"], out1=op["out1"],
-                                  codes=code_runs(self.vdd, CODES))
-        text = self.run("dac", "trim DAC currents on held outputs", body)
-        return {code: read_value(text, f"steered_{code}") for code in CODES}
+                                  codes=code_runs(self.vdd, CODES),
+                                  midscale="\n".join(code_setting(self.vdd, MIDSCALE)))
+        text = self.run("dac", "trim DAC currents and conductance on held outputs", body)
+        return ({code: read_value(text, f"steered_{code}") for code in CODES},
+                read_all(text, ["dac_a_current", "dac_b_current", "dac_g"]))
+
+    def input_stage(self, op, dac_a):
+        body = INPUT_STAGE.format(vdd=op["v(vdd)"], vbp=op["v(vbp)"], inp=op["v(vin)"],
+                                  inn=op["v(inn)"], out1=op["out1"], dac_a=dac_a)
+        text = self.run("input_stage", "amp_input alone at the channel's rest", body)
+        return read_all(text, ["input_current", "input_gm", "input_common_gm", "input_g"])
+
+    def output_stage(self, op):
+        body = OUTPUT_STAGE.format(vdd=op["v(vdd)"], vbp=op["v(vbp)"], vbn=op["v(vbn)"],
+                                   out1=op["out1"], vout=op["v(vout)"])
+        text = self.run("output_stage", "amp_output alone at the channel's rest", body)
+        return read_all(text, ["output_current", "output_gm", "output_g", "stage2_g"])
 
     def replicas(self, replicas, op, mismatch):
         title = "offset source replicas" + (", mismatch on" if mismatch else ", nominal")
@@ -373,11 +472,32 @@ def currents(text, kind, sign=1):
 
 def build(runs):
     op, differential, common, spectrum = runs.amplifier()
-    beta, network = runs.network()
-    steered = runs.dac(op)
+    network = runs.network()
+    steered, held = runs.dac(op)
+    first = runs.input_stage(op, held["dac_a_current"])
+    second = runs.output_stage(op)
     replicas = Replicas()
     nominal, stepped = runs.replicas(replicas, op, mismatch=False)
     drawn, _ = runs.replicas(replicas, op, mismatch=True)
+
+    # gain from the blocks, each alone at the channel's rest
+    stages = Stages(
+        gm_differential=first["input_gm"],
+        gm_common=first["input_common_gm"],
+        g_input=first["input_g"],
+        g_output=second["output_g"],
+        g_dac=held["dac_g"],
+        gm2=second["output_gm"],
+        g_stage2=second["stage2_g"],
+        g_network=network["network_g"])
+    loop = stages.loop(network["beta"])
+
+    # the whole amplifier's own gain, printed beside the model's
+    amplifier = Loop(a0=differential - common / 2, common=common, beta=network["beta"])
+
+    # DC current left at out1 by the blocks at their held rest
+    out1_residual = (first["input_current"] + held["dac_b_current"]
+                     - second["output_current"])
 
     # gm1 from the nominal pair, stepped 1 mV further on
     pair = currents(nominal, "vpd")
@@ -405,27 +525,55 @@ def build(runs):
               gm1=gm1)
 
     flicker, white = fit_noise(*spectrum)
-    noise = Noise(flicker=flicker, white=white, network=network, kelvin=runs.kelvin)
+    noise = Noise(flicker=flicker, white=white, network=network["network"],
+                  kelvin=runs.kelvin)
 
-    loop = Loop(a0=differential - common / 2, common=common, beta=beta)
-    return loop, offsets, dac, noise
+    return Model(stages, loop, amplifier, out1_residual, offsets, dac, noise)
+
+
+@dataclass
+class Model:
+    stages: Stages
+    loop: Loop
+    amplifier: Loop
+    out1_residual: float
+    offsets: OffsetSources
+    dac: Dac
+    noise: Noise
 
 
 def main():
     folder = environment("SIGNOFF_DIR")
     runs = Runs(folder)
     try:
-        loop, offsets, dac, noise = build(runs)
+        model = build(runs)
         channel_gain = runs.channel()
+        loop = model.loop
         error = gain_error(channel_gain, loop.beta)
         difference = difference_pct(loop.gain_error(), error)
+        a0_difference = difference_pct(loop.a0, model.amplifier.a0)
     except (SpiceError, ModelError, ValueError, statistics.StatisticsError) as failure:
         print(f"Error: {failure}", file=sys.stderr)
         return 1
 
+    stages, offsets, dac, noise = model.stages, model.offsets, model.dac, model.noise
     figures = {
+        "stage1_gm_us":               -stages.gm_differential * 1e6,
+        "stage1_common_gm_ns":        -stages.gm_common * 1e9,
+        "out1_input_ns":              stages.g_input * 1e9,
+        "out1_output_ns":             stages.g_output * 1e9,
+        "out1_dac_ns":                stages.g_dac * 1e9,
+        "out1_residual_na":           model.out1_residual * 1e9,
+        "stage1_gain_db":             20 * math.log10(abs(stages.first_gain())),
+        "stage2_gm_us":               -stages.gm2 * 1e6,
+        "vout_output_us":             stages.g_stage2 * 1e6,
+        "vout_network_us":            stages.g_network * 1e6,
+        "stage2_gain_db":             20 * math.log10(abs(stages.second_gain())),
         "a0_db":                      loop.a0_db(),
+        "a0_amplifier_db":            model.amplifier.a0_db(),
+        "a0_diff_pct":                a0_difference,
         "cmrr_db":                    loop.cmrr_db(),
+        "cmrr_amplifier_db":          model.amplifier.cmrr_db(),
         "common_mode_term_ppm":       loop.common_mode_term() * 1e6,
         "loop_term_ppm":              loop.loop_term() * 1e6,
         "beta":                       loop.beta,
@@ -451,7 +599,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
     parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
-                  "loop": vars(loop), "offsets": vars(offsets),
+                  "stages": vars(stages), "loop": vars(loop), "offsets": vars(offsets),
                   "dac": vars(dac), "noise": vars(noise)}
     (Path(folder) / "model.json").write_text(json.dumps(parameters, indent=2) + "\n")
     return 0

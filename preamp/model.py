@@ -78,6 +78,57 @@ class Loop(Checked):
         return 20 * math.log10(self.a0 / abs(self.common)) if self.common else math.inf
 
 
+@dataclass(frozen=True)
+class Stages(Checked):
+    """Open-loop gain from each block's Norton figures at the channel's rest.
+
+    Each block is run alone with its ports held at the channel's operating
+    point. amp_input delivers
+
+        i1 = gm_differential (vp - vn) + gm_common (vp + vn) / 2
+
+    into out1, where amp_input, amp_output's buffer and sink, and the DAC's
+    trim_b output load it. amp_output delivers i2 = gm2 v(out1) into vout,
+    loaded by its own M6 and M7 and by the feedback network, so
+
+        a0 = gm_differential / g1 * gm2 / g2
+
+    The input stage's current falls as vp rises and the second stage
+    inverts, so both transconductances are negative and a0 is positive.
+    """
+    gm_differential: float     # S, amp_input into out1 held, per volt of vp - vn
+    gm_common: float           # S, per volt of input common mode
+    g_input: float             # S, amp_input at out1, inputs held
+    g_output: float            # S, amp_output at out1, vout held
+    g_dac: float               # S, trim_dac at trim_b
+    gm2: float                 # S, amp_output into vout held, per volt at out1
+    g_stage2: float            # S, amp_output at vout, out1 held
+    g_network: float           # S, feedback network at sense, fb open
+
+    positive = ("g_input", "g_output", "g_dac", "g_stage2", "g_network")
+
+    def out1_conductance(self):
+        return self.g_input + self.g_output + self.g_dac
+
+    def vout_conductance(self):
+        return self.g_stage2 + self.g_network
+
+    def first_gain(self):
+        return self.gm_differential / self.out1_conductance()
+
+    def second_gain(self):
+        return self.gm2 / self.vout_conductance()
+
+    def a0(self):
+        return self.first_gain() * self.second_gain()
+
+    def common(self):
+        return self.gm_common / self.out1_conductance() * self.second_gain()
+
+    def loop(self, beta):
+        return Loop(a0=self.a0(), common=self.common(), beta=beta)
+
+
 def gain_error(gain, beta):
     """Shortfall of a closed-loop gain from the network's ideal 1/beta."""
     return 1 - checked("gain", gain) * checked("beta", beta, positive=True)

@@ -4,13 +4,18 @@
 
 import math
 import random
+from pathlib import Path
 
 import pytest
 
 from preamp import benches
 from preamp.model import (BOLTZMANN, Dac, Loop, ModelError, Noise, OffsetSources,
-                          difference_pct, fit_noise, gain_error, steered, trimmed)
+                          Stages, difference_pct, fit_noise, gain_error, steered,
+                          trimmed)
 from preamp.ngspice import SpiceError
+
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def load_bench_model():
@@ -71,6 +76,56 @@ def test_loop_refuses_a_negative_gain_and_a_zero_reference():
         Loop(a0=-1e4, common=0, beta=0.1)
     with pytest.raises(ModelError):
         difference_pct(0.001, 0)
+
+
+# ----------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------
+
+def stages(**changes):
+    # 1 uS at out1 and 10 uS at vout, so each stage gives -100
+    values = dict(gm_differential=-100e-6, gm_common=2e-9,
+                  g_input=0.8e-6, g_output=0.15e-6, g_dac=0.05e-6,
+                  gm2=-1e-3, g_stage2=7e-6, g_network=3e-6)
+    values.update(changes)
+    return Stages(**values)
+
+
+def test_stages_known_answer():
+    model = stages()
+    assert model.out1_conductance() == pytest.approx(1e-6)
+    assert model.vout_conductance() == pytest.approx(10e-6)
+    assert model.first_gain() == pytest.approx(-100)
+    assert model.second_gain() == pytest.approx(-100)
+    assert model.a0() == pytest.approx(1e4)
+    assert model.common() == pytest.approx(-0.2)
+
+    loop = model.loop(0.1)
+    assert loop.a0 == pytest.approx(1e4)
+    assert loop.common == pytest.approx(-0.2)
+    assert loop.common_mode_term() == pytest.approx(+2e-5)
+
+
+def test_stages_follow_each_load():
+    # each conductance counts in full
+    assert stages(g_network=6e-6).a0() == pytest.approx(1e4 * 10 / 13)
+    assert stages(g_input=1.8e-6).a0() == pytest.approx(0.5e4)
+
+    # the loads at one node add, whichever block carries them
+    swapped = stages(g_input=0.15e-6, g_output=0.8e-6)
+    assert swapped.a0() == pytest.approx(stages().a0())
+
+
+def test_stages_refuse_a_wrong_sign_or_a_missing_load():
+    # a non-inverting second stage makes the loop positive feedback
+    with pytest.raises(ModelError):
+        stages(gm2=+1e-3).loop(0.1)
+    with pytest.raises(ModelError):
+        stages(g_network=0)
+    with pytest.raises(ModelError):
+        stages(g_dac=None)
+    with pytest.raises(TypeError):
+        Stages(gm_differential=-1e-4)
 
 
 # ----------------------------------------------------------------------
@@ -274,3 +329,43 @@ def test_bench_loader_refuses_an_absent_bench():
     with pytest.raises(FileNotFoundError):
         benches.load("absent")
     assert callable(benches.load("model").build)
+
+
+# ----------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------
+
+REST = {"v(vdd)": 1.8, "v(vin)": 0.6, "v(inn)": 0.6, "v(vout)": 0.6, "v(vbp)": 1.0,
+        "v(vbn)": 0.7, "out1": 0.65}
+
+
+def linear_runs(bench, tmp_path, monkeypatch, cells="model_linear_stages.spice"):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / cells))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return bench.Runs(tmp_path)
+
+
+def test_block_runs_read_known_norton_figures(tmp_path, monkeypatch):
+    bench = load_bench_model()
+    runs = linear_runs(bench, tmp_path, monkeypatch)
+
+    first = runs.input_stage(REST, 0.5e-6)
+    assert first["input_gm"] == pytest.approx(-100e-6, rel=1e-6)
+    assert first["input_common_gm"] == pytest.approx(2e-9, rel=1e-6)
+    assert first["input_g"] == pytest.approx(1e-6, rel=1e-6)
+
+    second = runs.output_stage(REST)
+    assert second["output_gm"] == pytest.approx(-1e-3, rel=1e-6)
+    assert second["output_g"] == pytest.approx(0.5e-6, rel=1e-6)
+    assert second["stage2_g"] == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_block_runs_fail_without_their_cells(tmp_path, monkeypatch):
+    bench = load_bench_model()
+    runs = linear_runs(bench, tmp_path, monkeypatch, cells="absent.spice")
+    with pytest.raises(SpiceError):
+        runs.input_stage(REST, 0.5e-6)
