@@ -66,7 +66,12 @@ check-schematics:
 	  done; \
 	done
 
-test: check-schematics netlist layout
+# amp_input's extracted netlist, read by tests/test_drain_symmetry.py
+build/extracted/amp_input.spice: build/layout/amp_input.gds build/netlist/amp_input.spice
+	signoff extract signoff/core.toml amp_input --out build/signoff/extract
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+test: check-schematics netlist layout build/extracted/amp_input.spice
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

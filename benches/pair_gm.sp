@@ -21,7 +21,7 @@ rinn   inns  inn   10k
 * the hold is the short-circuit output current of the stage
 vhold  out1  0     0.665
 
-xdut   vdda vss vbp inp inn out1 load_a  amp_input
+xdut   vdda vss vbp inp inn out1 load_a load_a out1 load_a  amp_input
 
 .include pair_gm_measure.inc
 

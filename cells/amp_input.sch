@@ -29,15 +29,13 @@ N 540 -900 800 -900 {lab=tail}
 N 800 -900 1060 -900 {lab=tail}
 N 120 -900 500 -900 {lab=inp}
 N 1100 -900 1160 -900 {lab=inn}
-N 540 -870 540 -800 {lab=out1}
-N 540 -800 540 -750 {lab=out1}
-N 1060 -870 1060 -800 {lab=load_a}
-N 1060 -800 1060 -750 {lab=load_a}
-N 1060 -800 1440 -800 {lab=load_a}
-N 580 -720 950 -720 {lab=load_a}
-N 950 -720 1020 -720 {lab=load_a}
-N 950 -800 1060 -800 {lab=load_a}
-N 950 -800 950 -720 {lab=load_a}
+N 540 -870 540 -830 {lab=dp1}
+N 540 -780 540 -750 {lab=dm2}
+N 1060 -870 1060 -830 {lab=dp2}
+N 1060 -780 1060 -750 {lab=dm1}
+N 580 -720 800 -720 {lab=load_a}
+N 800 -720 1020 -720 {lab=load_a}
+N 800 -780 800 -720 {lab=load_a}
 N 540 -690 540 -660 {lab=sb}
 N 540 -660 540 -630 {lab=sb}
 N 540 -570 540 -540 {lab=sb1}
@@ -69,8 +67,11 @@ C {devices/iopin.sym} 120 -380 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 120 -1080 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} 120 -900 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} 120 -840 0 0 {name=p5 lab=inn}
-C {devices/opin.sym} 1440 -860 0 0 {name=p6 lab=out1}
-C {devices/opin.sym} 1440 -800 0 0 {name=p7 lab=load_a}
+C {devices/iopin.sym} 1440 -940 0 0 {name=p6 lab=dp1}
+C {devices/iopin.sym} 1440 -900 0 0 {name=p7 lab=dp2}
+C {devices/iopin.sym} 1440 -860 0 0 {name=p8 lab=dm1}
+C {devices/iopin.sym} 1440 -820 0 0 {name=p9 lab=dm2}
+C {devices/iopin.sym} 1440 -780 0 0 {name=p10 lab=load_a}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -1080 0 0 {name=MP0[4:0]
 L=4
 W=20
@@ -163,7 +164,11 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -1020 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1160 -900 0 1 {name=l2 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 540 -800 0 0 {name=l3 sig_type=std_logic lab=out1}
+C {devices/lab_pin.sym} 540 -830 0 0 {name=l3 sig_type=std_logic lab=dp1}
+C {devices/lab_pin.sym} 540 -780 0 0 {name=l8 sig_type=std_logic lab=dm2}
+C {devices/lab_pin.sym} 1060 -830 0 1 {name=l9 sig_type=std_logic lab=dp2}
+C {devices/lab_pin.sym} 1060 -780 0 1 {name=l10 sig_type=std_logic lab=dm1}
+C {devices/lab_pin.sym} 800 -780 0 1 {name=l11 sig_type=std_logic lab=load_a}
 C {devices/lab_pin.sym} 540 -660 0 0 {name=l4 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 540 -540 0 0 {name=l5 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1060 -660 0 1 {name=l6 sig_type=std_logic lab=sa}

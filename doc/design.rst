@@ -55,6 +55,27 @@ the network discharges the held sample. Every bench ties sense this way,
 and the channel bench holds vout to within 2 mV while the switch is open
 (row sense_ahead_of_switch).
 
+amp_input brings the pair's drains and the mirror's drains out apart, so
+that a chopped amplifier can place its switches between them. In the
+static channel preamp_amp joins dp1 and dm2 as out1, and dp2, dm1 and
+load_a as load_a. The ports of amp_input are listed in the following
+table.
+
+========== ========= ==================================================
+Port       Direction Use
+========== ========= ==================================================
+vdd        supply    tail source
+vss        supply    mirror, degeneration and substrate
+vbp        input     tail bias
+inp        input     gate of MP1
+inn        input     gate of MP2
+dp1        inout     drain of MP1
+dp2        inout     drain of MP2
+dm1        inout     drain of MN1, the mirror's diode side
+dm2        inout     drain of MN2, the mirror's output side
+load_a     inout     gates of MN1 and MN2
+========== ========= ==================================================
+
 3 Sizing
 ========
 

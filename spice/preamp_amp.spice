@@ -5,7 +5,8 @@
 .subckt preamp_amp vdd vss vbp vbn vbt inp inn vout
 + trim0 trim1 trim2 trim3 trim4 trim5
 
-xinput  vdd vss vbp inp inn out1 load_a  amp_input
+* the pair's drains meet the mirror's here, dp1 and dm2 as out1
+xinput  vdd vss vbp inp inn out1 load_a load_a out1 load_a  amp_input
 xoutput vdd vss vbp vbn out1 vout        amp_output
 xtrim   vdd vss vbt trim0 trim1 trim2 trim3 trim4 trim5 load_a out1  trim_dac
 
