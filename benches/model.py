@@ -174,7 +174,7 @@ idac   0     load_a {dac_a}
 vinp   inp   0     {inp} ac 0.5
 vinn   inn   0     {inn} ac 0.5 180
 vout1  out1  0     {out1} ac 0
-xinput vdd vss vbp inp inn out1 load_a  amp_input
+xinput vdd vss vbp inp inn out1 load_a load_a out1 load_a  amp_input
 
 .control
 set num_threads=1

@@ -7,12 +7,14 @@
 * delivers -1 mS v(out1) into vout, loads vout with 10 uS and out1 with
 * 0.5 uS.
 
-.subckt amp_input vdd vss vbp inp inn out1 load_a
-gdiff  out1  0     inp   inn   100u
-gplus  0     out1  inp   0     1n
-gminus 0     out1  inn   0     1n
-rout   out1  0     1meg
+.subckt amp_input vdd vss vbp inp inn dp1 dp2 dm1 dm2 load_a
+gdiff  dp1   0     inp   inn   100u
+gplus  0     dp1   inp   0     1n
+gminus 0     dp1   inn   0     1n
+rout   dm2   0     1meg
 rload  load_a 0    1k
+rdp2   dp2   load_a 1k
+rdm1   dm1   load_a 1k
 .ends amp_input
 
 .subckt amp_output vdd vss vbp vbn out1 vout
