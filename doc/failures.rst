@@ -278,3 +278,40 @@ holds with margin. Over 10,000 modelled parts with their own drawn DACs
 the largest trimmed offset is 0.154 mV, and over 200 seeds on transistors
 it is 0.118 mV (`make mismatch-200`), against 0.3 mV. A larger unit would
 cost DAC area, which is 5,217 um2 now.
+
+19 Model's input stage off its channel current
+==============================================
+
+Seen: the first block-built model read a gain-error difference of 6.06%
+at tt (`signoff sim signoff/preamp.toml model --corner tt`), with a
+common-mode term of +122 ppm against +57 ppm from the whole amplifier,
+while its A0 agreed within 0.27%.
+
+Cause: amp_input was run alone with out1 held, so its mirror diode no
+longer carried the 31 DAC units that trim_a feeds into load_a at code 32,
+about 0.47 uA of its 12.5 uA. The mirror ran 4% below its channel
+current, and its output conductance and common-mode transconductance
+moved with it.
+
+Fix: the DAC bench prints the DC currents of trim_a and trim_b at code 32,
+and the input stage's run feeds the trim_a current into load_a. The
+bench also prints the DC current left at out1 by the three blocks at
+their held levels (out1_residual_na), which reads below 0.001 nA at tt
+once every block carries its channel current. The difference is now
+below 0.0001% at tt.
+
+20 Drain capacitance shielded on one side
+=========================================
+
+Seen: in a first redraw of amp_input with the pair's drain tracks in
+alternating order, dp2 read 0.105 fF to load_a against 0.005 fF for dp1,
+and 2.311 fF to vss against 2.474 fF (7%), from `signoff extract
+signoff/core.toml amp_input`.
+
+Cause: the mirror block sat within Magic's 8 um coupling halo of the
+lower drain tracks only, so it shielded them and not the upper ones.
+
+Fix: the mirror block starts more than 8 um below the drain tracks, and
+its track order was chosen from eight tried for the closest match. Every
+coupling of dp1 and dp2 now matches its counterpart within 5% or 0.1 fF,
+which tests/test_drain_symmetry.py holds.
