@@ -16,7 +16,7 @@ ciref  vdd   iref  1p
 vin    vins  0     {vref} ac 1
 rin    vins  vin   10k noisy=0
 
-* trim at midscale (code 32)
+* trim sources, set to codes 0, 32 and 63 in turn by the measure
 vt5    trim5 0     {vdd}
 vt4    trim4 0     0
 vt3    trim3 0     0

@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {buffer source, 23 uA, L16 for flicker} 430 -692 0 0 0.2 0.2 {}
+T {buffer source, 23 uA, wide and short so that RS takes 0.22 V} 430 -692 0 0 0.2 0.2 {}
 T {common-gate buffer, wide for gm_cb} 430 -552 0 0 0.2 0.2 {}
-T {buffer sink, upper half of a unit} 430 -412 0 0 0.2 0.2 {}
-T {buffer sink, lower half of a unit} 430 -292 0 0 0.2 0.2 {}
+T {buffer sink, upper half, 48 wide for VDS margin over RK} 430 -412 0 0 0.2 0.2 {}
+T {buffer sink, lower half, as MN7} 430 -292 0 0 0.2 0.2 {}
 T {90 uA, L4 for output gain} 930 -692 0 0 0.2 0.2 {}
 T {VGS6 sets out1 near load_a} 930 -482 0 0 0.2 0.2 {}
 T {4.4 pF, UGB = gm1/(2 pi Cc)} 715 -590 0 0 0.2 0.2 {}
+T {source degeneration, 2 x 19.0 kohm in parallel, gm R near 4} 1480 -760 0 0 0.2 0.2 {}
+T {sink degeneration, 2 x 17.2 kohm in parallel, 0.2 V} 1480 -340 0 0 0.2 0.2 {}
 N 160 -800 420 -800 {}
 N 420 -800 920 -800 {}
 N 160 -240 420 -240 {}
 N 420 -240 920 -240 {}
-N 420 -800 420 -750 {}
 N 920 -800 920 -750 {}
-N 420 -290 420 -240 {}
 N 920 -480 920 -240 {}
 N 160 -720 380 -720 {}
 N 420 -690 420 -650 {}
@@ -48,9 +48,9 @@ N 920 -720 1020 -720 {}
 N 920 -510 1020 -510 {}
 C {devices/title.sym} 300 -120 0 0 {name=l0 author="autumn-preamp"}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -720 0 0 {name=MS[4:0]
-L=16
-W=80
-nf=1
+L=2
+W=640
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,8 +76,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -440 0 0 {name=MK[4:0]
-L=20
-W=16
+L=10
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,8 +90,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -320 0 0 {name=ML[4:0]
-L=20
-W=16
+L=10
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,3 +149,37 @@ C {devices/lab_pin.sym} 520 -440 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -320 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -720 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -510 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -750 0 1 {name=l11 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 420 -290 0 1 {name=l12 sig_type=std_logic lab=kx}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1320 -740 0 0 {name=RS0
+L=166
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1320 -770 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 -710 0 1 {name=l14 sig_type=std_logic lab=sx}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1320 -320 0 0 {name=RK0
+L=150
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1320 -350 0 1 {name=l15 sig_type=std_logic lab=kx}
+C {devices/lab_pin.sym} 1320 -290 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 -740 0 0 {name=RS1
+L=166
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -770 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 -710 0 1 {name=l18 sig_type=std_logic lab=sx}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 -320 0 0 {name=RK1
+L=150
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 -350 0 1 {name=l19 sig_type=std_logic lab=kx}
+C {devices/lab_pin.sym} 1400 -290 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -740 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -740 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -320 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -320 0 0 {name=l24 sig_type=std_logic lab=vss}

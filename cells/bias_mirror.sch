@@ -7,12 +7,14 @@ E {}
 T {iref diode, 5 uA, long for flicker} 305 -412 0 1 0.2 0.2 {}
 T {1:1 copy into the vbp diode} 590 -412 0 0 0.2 0.2 {}
 T {vbp diode, the 5 uA PMOS unit} 565 -892 0 1 0.2 0.2 {}
-T {replica of the buffer source, full current} 910 -892 0 0 0.2 0.2 {}
+T {replica of the buffer source MS, full current, same degeneration} 910 -892 0 0 0.2 0.2 {}
 T {replica of the buffer, sets VSD of MP6} 910 -732 0 0 0.2 0.2 {}
-T {vbn diode, upper half of a sink unit} 910 -572 0 0 0.2 0.2 {}
-T {vbn diode, lower half, L40 for flicker} 910 -412 0 0 0.2 0.2 {}
+T {vbn diode, upper half, as MK} 910 -572 0 0 0.2 0.2 {}
+T {vbn diode, lower half, as ML} 910 -412 0 0 0.2 0.2 {}
 T {vbt diode, 64 DAC units} 1230 -892 0 0 0.2 0.2 {}
 T {0.94 uA, 15 nA per DAC unit} 1230 -412 0 0 0.2 0.2 {}
+T {as RS0, RS1 under MS} 1760 -960 0 0 0.2 0.2 {}
+T {as RK0, RK1 under ML} 1760 -460 0 0 0.2 0.2 {}
 N 120 -1000 580 -1000 {}
 N 580 -1000 900 -1000 {}
 N 900 -1000 1220 -1000 {}
@@ -21,11 +23,9 @@ N 320 -360 580 -360 {}
 N 580 -360 900 -360 {}
 N 900 -360 1220 -360 {}
 N 580 -1000 580 -950 {}
-N 900 -1000 900 -950 {}
 N 1220 -1000 1220 -950 {}
 N 320 -410 320 -360 {}
 N 580 -410 580 -360 {}
-N 900 -410 900 -360 {}
 N 1220 -410 1220 -360 {}
 N 120 -520 320 -520 {}
 N 320 -520 320 -470 {}
@@ -113,9 +113,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 880 -920 0 0 {name=MP6[4:0]
-L=16
-W=80
-nf=1
+L=2
+W=640
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,8 +141,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 880 -600 0 0 {name=MN6[4:0]
-L=20
-W=16
+L=10
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,8 +155,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 880 -440 0 0 {name=MN7[4:0]
-L=20
-W=16
+L=10
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,3 +215,37 @@ C {devices/lab_pin.sym} 1320 -920 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -440 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -920 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 -950 0 1 {name=l14 sig_type=std_logic lab=px}
+C {devices/lab_pin.sym} 900 -410 0 1 {name=l15 sig_type=std_logic lab=nx}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1620 -940 0 0 {name=RP0
+L=166
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1620 -970 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -910 0 1 {name=l17 sig_type=std_logic lab=px}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1620 -440 0 0 {name=RN0
+L=150
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1620 -470 0 1 {name=l18 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1620 -410 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1700 -940 0 0 {name=RP1
+L=166
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -970 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 -910 0 1 {name=l21 sig_type=std_logic lab=px}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1700 -440 0 0 {name=RN1
+L=150
+model=res_high_po_2p85
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -470 0 1 {name=l22 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1700 -410 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 -940 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -940 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 -440 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -440 0 0 {name=l27 sig_type=std_logic lab=vss}

@@ -130,7 +130,7 @@ Cc is a 47 x 47 um cap_mim_m3_1 (4.4 pF), from
 
     UGB = gm1 / (2 pi Cc) = 167 uS / (2 pi 4.4 pF) = 6.0 MHz at tt,
 
-against 5.89 MHz read by openloop at tt and 5.17 MHz at ss_hot.
+against 6.12 MHz read by openloop at tt and 5.48 MHz at ss_hot.
 
 The common-gate buffer is five 20/0.5 um pfet_01v8 with their gate at vss,
 so x rests at their own VSG (0.983 V at tt). They carry 23 uA, and
@@ -139,22 +139,89 @@ plan's budget. The margin is set mainly by the mirror's doublet, and the
 mirror size moves it by several degrees (sections 4 and 14 of
 doc/failures.rst), so the buffer current was not raised.
 
+The margin at the fast corners also rises with the capacitance at x. With
+MS drawn as single 640 um fingers, which doubles its drain area on x,
+unity_loop read about 1.5 deg more at ff_cold and ff_hot than with the
+eight fingers of the schematic. The eight-finger estimate is the one
+signed off, and the drawn cell must be checked against it.
+
 3.5 Buffer bias
 ---------------
 
 The buffer's 23 uA crosses out1, so its source and sink must match (R9)
-and must be quiet. The source is five 80/16 um units at vbp, and the sink
-is five stacks of two 16/20 um devices. The vbn diode is a full-current
-replica: five source units (MP6), five buffer devices (MP7) and five sink
-stacks (MN6, MN7). A replica at a fifth of the current cost less power,
-but its own noise reached out1 multiplied by 25 (section 1 of
-doc/failures.rst).
+and must be quiet. Each of the four groups that carry it is degenerated
+as the mirror is, with res_high_po_2p85 units in its sources. The
+following table gives the groups.
+
+============ ============================ ===================================
+Group        Devices                      Degeneration
+============ ============================ ===================================
+Source       MS, five 640/2 um pfet_01v8, RS0, RS1 from vdd to sx, 166 um
+             eight fingers each, gate vbp each (19.0 kohm), in parallel
+Sink         MK over ML, five stacks of   RK0, RK1 from kx to vss, 150 um
+             two 48/10 um nfet_01v8       each (17.2 kohm), in parallel
+Replica      MP6, as MS                   RP0, RP1 from vdd to px, as RS
+vbn diode    MN6 over MN7, as MK and ML   RN0, RN1 from nx to vss, as RK
+============ ============================ ===================================
+
+The source's gate sits at vbp, so its degeneration must come out of the
+1.201 V of VSG that vbp gives. The wide, short device runs in weak
+inversion at 4.68 uA (VSG = 0.978 V, `make op-point`), which leaves
+0.22 V for the resistors and
+
+    gm R = 5 x 83.2 uS x 9.5 kohm = 3.9,
+
+so the source's flicker current falls by about (1 + gm R)^2 = 24 against
+an undegenerated device of the same gm. The sink sets its own gate
+through the vbn diode, and its resistors take 0.2 V. The stacks are
+48 um wide, so that MK keeps 0.35 V of VDS above its saturation voltage
+at tt over RK, vbn stays near 0.9 V under the replica buffer MP7, and
+out1 carries little extra capacitance. Each unit pair is long enough that
+its mismatch (2.06 % um over the root of its area in the kit model) stays
+near 0.07 %.
+
+The vbn diode is a full-current replica, each group sized as its
+counterpart in the buffer, with MP7 (five buffer devices) setting MP6's
+VSD. A replica at a fifth of the current cost less power, but its own
+noise reached out1 multiplied by 25 (section 1 of doc/failures.rst).
+
+The source current follows the resistors. Operating points of the
+channel at the CI corners, run by hand on the netlists of this revision,
+give 4.00 uA a unit at ss_cold and 5.66 uA at ff_hot against 4.68 uA at
+tt, and gm_cb follows (363 uS at ss_cold, 416 uS at ff_hot). The sink
+copies the same replica, so out1 stays balanced at every corner. In those
+runs MS keeps at least 0.32 V of VSD above its saturation voltage
+(ss_cold) and MK at least 0.27 V (ff_hot).
+
+The noise bench prints the input noise of every source outside
+amp_input at code 32 (noise_rest_uvrms), the floor that a chopped variant
+would keep. The project row noise_outside_input holds it to 1.2 uVrms at
+every corner. The following table gives it with its largest parts at tt,
+from `signoff sim signoff/preamp.toml noise --corner tt`, before and after
+the degeneration.
+
+=========================== ============ ============
+Source                      Before (uV)  After (uV)
+=========================== ============ ============
+MN6 (vbn diode, upper)      0.81         0.27
+MK (sink, upper)            0.80         0.27
+MS (source)                 0.69         0.23
+MP6 (replica source)        0.69         0.23
+ML, MN7 (lower halves)      0.36 each    0.14 each
+Feedback network, fb to ref 0.20         0.20
+MN0, MN5 (iref mirror)      0.17, 0.15   0.13, 0.11
+Everything outside          1.62         0.66
+amp_input (pair and mirror) 2.81         2.81
+=========================== ============ ============
+
+The figure outside amp_input reads 0.57 to 0.81 uVrms over the five CI
+corners, the highest at ff_hot.
 
 When the sampling switch connects a plate at 0 V, vout dips and Cc
 carries the dip onto x, which is also the buffer's n-well. The channel
 bench prints the lowest x in that event (x_min_mv), and the project row
 buffer_well holds it above -300 mV, short of forward-biasing the well.
-It reads -27 mV at ff_hot.
+It reads 162 mV at ff_hot.
 
 3.6 Trim DAC
 ------------
@@ -192,8 +259,8 @@ MN1 unit    6.56    111     0.546   0.546   0.091
 M6 unit     11.4    172     0.684   0.597   0.114
 M7 unit     5.08    53.1    1.201   1.203   0.158
 MB unit     4.67    77.4    0.983   0.299   0.076
-MS unit     4.67    49.9    1.201   0.817   0.150
-MK unit     4.66    41.7    0.761   0.602   0.198
+MS unit     4.68    83.2    0.978   0.594   0.048
+MK unit     4.68    82.2    0.658   0.443   0.095
 MU unit     0.0147  0.24    0.966   0.862   0.072
 =========== ======= ======= ======= ======= ===================
 

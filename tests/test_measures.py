@@ -259,17 +259,59 @@ def test_power_resistor_and_sink(tmp_path):
 # Noise
 # ----------------------------------------------------------------------
 
-# Fails at present, 2 % low. `noise ... dec 50 0.5 150` steps by
-# 10^(1/50) from 0.5 Hz and stops at 144.2 Hz, the last point below
-# 150 Hz, so the band integrated is 0.5 to 144.2 Hz.
+def thermal_uvrms(ohms):
+    """Input noise of a resistor's 4kTR over 0.5 to 150 Hz."""
+    return math.sqrt(4 * BOLTZMANN * KELVIN * ohms * (150 - 0.5)) * 1e6
+
+
+# `noise ... dec 50 0.5 150` would stop at 144.2 Hz, the last point below
+# 150 Hz, and read 2 % low. The measure sweeps on to 200 Hz and ends the
+# band at 150 Hz exactly.
 def test_noise_resistor(tmp_path):
     text = simulate(tmp_path, "noise_measure.inc", "noise_resistor")
 
-    density = 4 * BOLTZMANN * KELVIN * 10e6
-    noise = math.sqrt(density * (150 - 0.5))
+    assert not has_error(text)
+    for code in (0, 32, 63):
+        assert read_value(text, f"noise_code{code}_uvrms") == pytest.approx(thermal_uvrms(10e6), rel=2e-3)
+    assert read_value(text, "input_noise_uvrms") == pytest.approx(thermal_uvrms(10e6), rel=2e-3)
+
+
+# An added 1 Meg passes at one code only, code 63 in the first case and
+# code 0 in the second, so the worst is that code's figure.
+@pytest.mark.parametrize("case, noisy", [("noise_trim_high", 63), ("noise_trim_low", 0)])
+def test_noise_worst_code(tmp_path, case, noisy):
+    text = simulate(tmp_path, "noise_measure.inc", case)
 
     assert not has_error(text)
-    assert read_value(text, "input_noise_uvrms") == pytest.approx(noise * 1e6, rel=2e-3)
+    for code in (0, 32, 63):
+        ohms = 11e6 if code == noisy else 10e6
+        assert read_value(text, f"noise_code{code}_uvrms") == pytest.approx(thermal_uvrms(ohms), rel=2e-3)
+    assert read_value(text, "input_noise_uvrms") == pytest.approx(thermal_uvrms(11e6), rel=2e-3)
+
+
+def test_noise_refuses_a_deck_without_trim_sources(tmp_path):
+    text = simulate(tmp_path, "noise_measure.inc", "noise_no_trim")
+
+    assert has_error(text)
+    assert not printed(text, "input_noise_uvrms")
+    assert not printed(text, "noise_code32_uvrms")
+
+
+# 1 Meg under xdut.xamp.xinput and 1 Meg below it again; 10 Meg at the
+# input and 2 Meg under xdut.xamp.xinputs, which only shares the prefix.
+def test_noise_split_resistors(tmp_path):
+    text = simulate(tmp_path, "noise_measure.inc", "noise_split_resistors")
+    assert not has_error(text)
+    assert read_value(text, "input_noise_uvrms") == pytest.approx(thermal_uvrms(14e6), rel=2e-3)
+
+    split = subprocess.run(
+        ["python3", str(BENCHES / "noise_split.py")], cwd=ROOT, text=True, timeout=60,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert split.returncode == 0, split.stdout
+    assert read_value(split.stdout, "noise_pair_mirror_uvrms") == pytest.approx(thermal_uvrms(2e6), rel=2e-3)
+    assert read_value(split.stdout, "noise_rest_uvrms") == pytest.approx(thermal_uvrms(12e6), rel=2e-3)
+    assert (tmp_path / "noise_sources.txt").is_file()
 
 
 # ----------------------------------------------------------------------
