@@ -269,53 +269,62 @@ def group(devices, base, numbered=False):
     return found
 
 
-def placed(line, name, nodes):
-    """A schematic device line on other nodes, its size and model kept."""
-    tokens = line.split()
-    model = next((index for index, token in enumerate(tokens)
-                  if token.startswith("sky130_fd_pr__")), None)
-    if model is None or model != len(nodes) + 1:
-        raise ModelError(f"cannot read the terminals of {tokens[0]}")
-    return " ".join([name] + nodes + tokens[model:])
+def copied(lines, name, nodes):
+    """Schematic device lines as a copy on other nodes.
 
-
-def chain(units, name, top, bottom):
-    """Resistor units in series from top to bottom, bodies on vss."""
-    nodes = [top] + [f"{name}_{index}" for index in range(1, len(units))] + [bottom]
-    return [placed(unit, f"{name}r{index}", [nodes[index], nodes[index + 1], "vss"])
-            for index, unit in enumerate(units)]
-
-
-def parallel(units, name, drain, gate, source, body):
-    return [placed(unit, f"{name}m{index}", [drain, gate, source, body])
-            for index, unit in enumerate(units)]
-
-
-def stack(upper, lower, name, drain, gate, body):
-    middle = f"{name}_mid"
-    return (parallel(upper, f"{name}u", drain, gate, middle, body)
-            + parallel(lower, f"{name}l", middle, gate, "vss", body))
+    nodes maps the group's ports to the replica deck's nodes; every other
+    node is inside the group and gets the copy's own name.
+    """
+    copy = []
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        model = next((position for position, token in enumerate(tokens)
+                      if token.startswith("sky130_fd_pr__")), None)
+        if model is None or model < 3:
+            raise ModelError(f"cannot read the terminals of {line!r}")
+        terminals = [nodes.get(node, f"{name}_{node}") for node in tokens[1:model]]
+        copy.append(" ".join([f"{name}_{index}"] + terminals + tokens[model:]))
+    return copy
 
 
 class Replicas:
-    """The offset sources' device groups, drawn from their schematics."""
+    """The offset sources' device groups, drawn from their schematics.
+
+    Each group is a device with its degeneration, and its ports are the
+    nets that the replica deck holds: the drain, the gate and the rails.
+    """
 
     def __init__(self):
         amp_input, amp_output = instances("amp_input"), instances("amp_output")
         bias, trim = instances("bias_mirror"), instances("trim_dac")
         self.pair = group(amp_input, "XMP1")
-        self.diode = (group(amp_input, "XMN1"), group(amp_input, "XRA", numbered=True))
-        self.output = (group(amp_input, "XMN2"), group(amp_input, "XRB", numbered=True))
-        self.source = group(amp_output, "XMS")
-        self.bias_source = group(bias, "XMP6")
-        self.sink = (group(amp_output, "XMK"), group(amp_output, "XML"))
-        self.bias_sink = (group(bias, "XMN6"), group(bias, "XMN7"))
+        self.diode = group(amp_input, "XMN1") + group(amp_input, "XRA", numbered=True)
+        self.output = group(amp_input, "XMN2") + group(amp_input, "XRB", numbered=True)
+        self.source = group(amp_output, "XMS") + group(amp_output, "XRS", numbered=True)
+        self.bias_source = group(bias, "XMP6") + group(bias, "XRP", numbered=True)
+        self.sink = (group(amp_output, "XMK") + group(amp_output, "XML")
+                     + group(amp_output, "XRK", numbered=True))
+        self.bias_sink = (group(bias, "XMN6") + group(bias, "XMN7")
+                          + group(bias, "XRN", numbered=True))
         self.unit = group(trim, "XMU0")
 
-    def mirror(self, side, name, drain):
-        fets, resistors = side
-        return (parallel(fets, name, drain, "gload", f"{name}_s", "vss")
-                + chain(resistors, name, f"{name}_s", "vss"))
+    def copies(self, index):
+        """One replica of every group, drains on their own held nodes."""
+        rails = {"vdd": "vdd", "vss": "vss"}
+        return (copied(self.pair, f"xpair{index}",
+                       {"dp1": f"pd{index}", "inp": "gpair", "tail": "tail"})
+                + copied(self.diode, f"xmir{index}",
+                         {**rails, "dm1": f"md{index}", "load_a": "gload"})
+                + copied(self.source, f"xsrc{index}",
+                         {**rails, "x": f"sd{index}", "vbp": "vbp"})
+                + copied(self.bias_source, f"xrep{index}",
+                         {**rails, "xr": f"rd{index}", "vbp": "vbp"})
+                + copied(self.sink, f"xsnk{index}",
+                         {**rails, "out1": f"kd{index}", "vbn": "vbn"})
+                + copied(self.bias_sink, f"xdio{index}",
+                         {**rails, "vbn": f"vbn{index}"})
+                + copied(self.unit, f"xunit{index}",
+                         {**rails, "unit0": f"ud{index}", "vbt": "vbt"}))
 
     def deck(self, op, mismatch=False):
         """Each group on its own node voltages, one ammeter a group."""
@@ -332,7 +341,7 @@ class Replicas:
         ]
 
         # the mirror's output side, drain at out1, for the nominal difference
-        lines += self.mirror(self.output, "xout", "dout")
+        lines += copied(self.output, "xout", {"vss": "vss", "dm2": "dout", "load_a": "gload"})
 
         for index in range(REPLICAS):
             lines += [
@@ -344,13 +353,7 @@ class Replicas:
                 f"vnd{index} vbn{index} 0 {op['v(vbn)']}",
                 f"vud{index} ud{index} 0 {op['load_a']}",
             ]
-            lines += parallel(self.pair, f"xpair{index}", f"pd{index}", "gpair", "tail", "tail")
-            lines += self.mirror(self.diode, f"xmir{index}", f"md{index}")
-            lines += parallel(self.source, f"xsrc{index}", f"sd{index}", "vbp", "vdd", "vdd")
-            lines += parallel(self.bias_source, f"xrep{index}", f"rd{index}", "vbp", "vdd", "vdd")
-            lines += stack(*self.sink, f"xsnk{index}", f"kd{index}", "vbn", "vss")
-            lines += stack(*self.bias_sink, f"xdio{index}", f"vbn{index}", f"vbn{index}", "vss")
-            lines += parallel(self.unit, f"xunit{index}", f"ud{index}", "vbt", "vdd", "vdd")
+            lines += self.copies(index)
 
         names = ["vdout"] + [f"{kind}{index}" for index in range(REPLICAS)
                              for kind in KINDS]

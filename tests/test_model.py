@@ -288,24 +288,44 @@ def test_bench_fails_without_its_environment(monkeypatch, tmp_path):
 # Replica readers
 # ----------------------------------------------------------------------
 
-FET = "XM1 d g s b sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 m=1"
+FET = "XMS[0] x vbp sx vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1"
+UNIT = "XRS0 sx vdd vss sky130_fd_pr__res_high_po_2p85 L=10 mult=1"
 
 
-def test_placed_keeps_size_and_model_on_new_nodes():
+def test_copied_keeps_size_and_model_on_new_nodes():
     bench = load_bench_model()
-    line = bench.placed(FET, "xa", ["n1", "n2", "n3", "n4"])
-    assert line == "xa n1 n2 n3 n4 sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 m=1"
+    lines = bench.copied([FET, UNIT], "xsrc3", {"x": "sd3", "vbp": "vbp", "vdd": "vdd",
+                                                "vss": "vss"})
+    assert lines == [
+        "xsrc3_0 sd3 vbp xsrc3_sx vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1",
+        "xsrc3_1 xsrc3_sx vdd vss sky130_fd_pr__res_high_po_2p85 L=10 mult=1",
+    ]
 
 
-@pytest.mark.parametrize("line, nodes", [
-    (FET, ["n1", "n2", "n3"]),                                  # one node short
-    ("XM1 d g s b pfet_of_nokit L=4 W=2", ["a", "b", "c", "d"]),  # no kit model
-    ("", ["a"]),                                                # empty line
+def test_copies_keep_their_inner_nodes_apart():
+    bench = load_bench_model()
+    ports = {"x": "sd", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}
+    first = bench.copied([FET, UNIT], "xa", ports)
+    second = bench.copied([FET, UNIT], "xb", ports)
+    def nodes(lines):
+        terminals = {node for line in lines for node in line.split()[1:]
+                     if not node.startswith("sky130_fd_pr__") and "=" not in node}
+        return terminals - set(ports.values())
+
+    assert nodes(first) == {"xa_sx"}
+    assert nodes(first) & nodes(second) == set()
+    assert first[0].split()[3] == first[1].split()[1] == "xa_sx"
+
+
+@pytest.mark.parametrize("line", [
+    "XM1 d g s b pfet_of_nokit L=4 W=2",         # no kit model
+    "XM1 sky130_fd_pr__pfet_01v8 L=4 W=2",       # no terminals
+    "",                                          # empty line
 ])
-def test_placed_refuses_lines_it_cannot_read(line, nodes):
+def test_copied_refuses_lines_it_cannot_read(line):
     bench = load_bench_model()
-    with pytest.raises((bench.ModelError, IndexError)):
-        bench.placed(line, "xa", nodes)
+    with pytest.raises(bench.ModelError):
+        bench.copied([line], "xa", {})
 
 
 def test_group_reads_buses_and_numbered_devices():
@@ -315,14 +335,6 @@ def test_group_reads_buses_and_numbered_devices():
     assert sorted(bench.group(devices, "XRA", numbered=True)) == ["d", "e"]
     with pytest.raises(bench.ModelError):
         bench.group(devices, "XMQ")
-
-
-def test_chain_runs_from_top_to_bottom():
-    bench = load_bench_model()
-    unit = "XR1 a b vss sky130_fd_pr__res_high_po_0p35 L=10 mult=1"
-    lines = bench.chain([unit, unit, unit], "xc", "top", "bottom")
-    nodes = [line.split()[1:3] for line in lines]
-    assert nodes == [["top", "xc_1"], ["xc_1", "xc_2"], ["xc_2", "bottom"]]
 
 
 def test_bench_loader_refuses_an_absent_bench():
