@@ -141,8 +141,8 @@ def test_loop_without_crossing(tmp_path, case):
 # Buffer node
 # ----------------------------------------------------------------------
 
-# Each case dips x to -100 and -250 mV inside the sampling window, in
-# either order, and to -500 mV after the switch has opened.
+# Each case dips x to -150 and -250 mV in the two sampling windows, in
+# either order, and to -500 mV after each window has ended.
 @pytest.mark.parametrize("case", ["buffer_dip_late", "buffer_dip_early"])
 def test_buffer_node_lowest(tmp_path, case):
     text = simulate(tmp_path, "buffer_node_measure.inc", case)
@@ -162,45 +162,75 @@ def test_buffer_node_missing(tmp_path):
 # Closed-loop gain and settling
 # ----------------------------------------------------------------------
 
-STEP = 0.05                    # V, input step
+STEP = 0.05                    # V, input step of each sign
 TAU  = 0.5                     # us, plate charge through 50k into 10 pF
+EDGE = 0.0005                  # us, half the 1 ns edge of the plate drive
+
+RISE_SETTLING = EDGE + TAU * math.log(0.9 / 1e-3)     # 0.2 V to 1.1 V
+FALL_SETTLING = EDGE + TAU * math.log(1.4 / 1e-3)     # 1.8 V to 0.4 V
 
 
-def test_channel_rising(tmp_path):
+def values(text, name):
+    """Every value printed under a name, in the order printed."""
+    return [float(value) for value in
+            re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)]
+
+
+def test_channel_both_signs(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_rc")
 
-    # upper window average is the middle of its 2 mV drift
-    gain = ((1.4465 + 1.4485) / 2 - 0.95) / STEP
+    # each level window averages the middle of its 2 mV drift
+    rise = ((1.4465 + 1.4485) / 2 - 0.95) / STEP
+    fall = ((0.454 + 0.456) / 2 - 0.95) / -STEP
 
     assert not has_error(text)
-    assert gain == pytest.approx(9.95)
-    assert read_value(text, "closed_loop_gain") == pytest.approx(gain, abs=1e-4)
-    assert read_value(text, "settling_us") == pytest.approx(TAU * math.log(0.9 / 1e-3), abs=0.005)
+    assert rise == pytest.approx(9.95)
+    assert fall == pytest.approx(9.9)
+    assert read_value(text, "closed_loop_gain_rise") == pytest.approx(rise, abs=1e-4)
+    assert read_value(text, "closed_loop_gain_fall") == pytest.approx(fall, abs=1e-4)
+    assert values(text, "closed_loop_gain") == pytest.approx([rise, fall], abs=1e-4)
+
+    assert read_value(text, "settling_rise_us") == pytest.approx(RISE_SETTLING, abs=0.002)
+    assert read_value(text, "settling_fall_us") == pytest.approx(FALL_SETTLING, abs=0.002)
+    assert values(text, "settling_us") == pytest.approx([RISE_SETTLING, FALL_SETTLING], abs=0.002)
+
+    # 1.5 mV after the first connection, 0.6 mV after the second
     assert read_value(text, "open_switch_shift_mv") == pytest.approx(1.5, abs=0.01)
 
-    # the ramp to 0.95 V over 5 us is within 1 mV of its rest 5.3 ns early
-    assert read_value(text, "power_up_us") == pytest.approx(5 * 0.949 / 0.95, abs=0.002)
+    # The bias current is the later source, 99% up at 15.099 us. The
+    # output ramps from 0.9 V at 15.1 us to 0.95 V at 20 us and is within
+    # 1 mV of its rest at 19.902 us.
+    assert read_value(text, "power_up_us") == pytest.approx(19.902 - 15.099, abs=0.002)
 
 
 def test_channel_slow_power_up(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_slow_rest")
 
-    # 0.94 V at 5 us, then 10 mV more by 39 us, so 0.949 V at 35.6 us
+    # 0.94 V until 15.1 us, then 10 mV more by 49 us, so 0.949 V at 45.61 us
     assert not has_error(text)
-    assert read_value(text, "power_up_us") == pytest.approx(5 + 0.9 * 34, abs=0.002)
+    assert read_value(text, "power_up_us") == pytest.approx(15.1 + 0.9 * 33.9 - 15.099, abs=0.002)
+
+
+def test_channel_at_rest_before_the_bias(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_rest_early")
+
+    assert not has_error(text)
+    assert read_value(text, "power_up_us") == 0
 
 
 def test_channel_ignores_hold(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_hold")
 
     assert not has_error(text)
-    assert read_value(text, "settling_us") == pytest.approx(TAU * math.log(0.9 / 1e-3), abs=0.005)
+    assert read_value(text, "settling_rise_us") == pytest.approx(RISE_SETTLING, abs=0.002)
+    assert read_value(text, "settling_fall_us") == pytest.approx(FALL_SETTLING, abs=0.002)
 
 
-def test_channel_falling_with_kick(tmp_path):
+def test_channel_inverted_with_kick(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_kick")
 
-    gain = (0.95 - (1.4465 + 1.4485) / 2) / STEP
+    rise = (0.95 - (1.4465 + 1.4485) / 2) / STEP
+    fall = (1.9425 - (1.4465 + 1.4485) / 2) / -STEP
 
     # The pulse is short against tau, so it acts as 10 mV added at its
     # centroid. Both errors then decay with tau, and the charge error
@@ -209,37 +239,67 @@ def test_channel_falling_with_kick(tmp_path):
     kick = 74.0015
     error = 10e-3 - 0.9 * math.exp(-(kick - charge) / TAU)
     settling = kick - 70 + TAU * math.log(error / 1e-3)
+    discharge = EDGE + TAU * math.log(0.4 / 1e-3)
 
     assert not has_error(text)
-    assert gain == pytest.approx(-9.95)
-    assert read_value(text, "closed_loop_gain") == pytest.approx(gain, abs=1e-4)
-    assert read_value(text, "settling_us") == pytest.approx(settling, abs=0.005)
-    assert read_value(text, "open_switch_shift_mv") == pytest.approx(0.8, abs=0.01)
+    assert rise == pytest.approx(-9.95)
+    assert fall == pytest.approx(-9.9)
+    assert values(text, "closed_loop_gain") == pytest.approx([rise, fall], abs=1e-4)
+    assert values(text, "settling_us") == pytest.approx([settling, discharge], abs=0.002)
+    assert read_value(text, "settling_rise_us") == pytest.approx(settling, abs=0.002)
+    assert read_value(text, "settling_fall_us") == pytest.approx(discharge, abs=0.002)
 
-    # the lower window's 2 mV drift ends 1 mV short of 1.4485 V at 34.5 us
-    assert read_value(text, "power_up_us") == pytest.approx(34.5, abs=0.002)
+    # 0.8 mV after the first connection, 1.2 mV after the second
+    assert read_value(text, "open_switch_shift_mv") == pytest.approx(1.2, abs=0.01)
+
+    # The supply is the later source, 99% up at 19.9 us. The rest window's
+    # 2 mV drift ends 1 mV short of 1.4485 V at 44.5 us.
+    assert read_value(text, "power_up_us") == pytest.approx(44.5 - 19.9, abs=0.002)
 
 
-@pytest.mark.parametrize("case", ["channel_slow", "channel_creep"])
-def test_channel_plate_not_settled(tmp_path, case):
+# case, the figure that must be missing, the one that must be printed
+UNSETTLED = [
+    ("channel_slow",       "settling_rise_us", "settling_fall_us"),
+    ("channel_creep",      "settling_rise_us", "settling_fall_us"),
+    ("channel_fall_slow",  "settling_fall_us", "settling_rise_us"),
+    ("channel_fall_creep", "settling_fall_us", "settling_rise_us"),
+]
+
+
+@pytest.mark.parametrize("case, missing, settled", UNSETTLED)
+def test_channel_plate_not_settled(tmp_path, case, missing, settled):
     text = simulate(tmp_path, "channel_measure.inc", case)
 
-    assert read_value(text, "closed_loop_gain") == pytest.approx(9.95, abs=1e-4)
-    assert not printed(text, "settling_us")
+    assert values(text, "closed_loop_gain") == pytest.approx([9.95, 9.95], abs=1e-4)
+    assert not printed(text, missing)
+    assert printed(text, settled)
+    assert len(values(text, "settling_us")) == 1
     assert has_error(text)
 
 
-# Fails at present. With no entry into the band after 70 us the `when`
-# measure fails, settling_us is never set, and the include still echoes
-# "settling_us = " with no value because late_error is small. A plate
-# whose switch never closes ends up here too.
-def test_channel_plate_never_leaves_band(tmp_path):
-    text = simulate(tmp_path, "channel_measure.inc", "channel_still")
+# A plate that is already at its final value when the switch closes,
+# and a switch that never closes, leave no settling time to read.
+@pytest.mark.parametrize("case, missing, settled", [
+    ("channel_still",      "settling_rise_us", "settling_fall_us"),
+    ("channel_fall_still", "settling_fall_us", "settling_rise_us"),
+])
+def test_channel_plate_never_leaves_band(tmp_path, case, missing, settled):
+    text = simulate(tmp_path, "channel_measure.inc", case)
 
-    if printed(text, "settling_us"):
-        assert read_value(text, "settling_us") == pytest.approx(0, abs=0.005)
-    else:
-        assert has_error(text)
+    assert not printed(text, missing)
+    assert read_value(text, settled) > 3
+    assert len(values(text, "settling_us")) == 1
+    assert has_error(text)
+
+
+def test_channel_missing_falling_window(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_fall_missing")
+
+    assert values(text, "closed_loop_gain") == pytest.approx([9.95], abs=1e-4)
+    assert not printed(text, "closed_loop_gain_fall")
+    assert not printed(text, "settling_fall_us")
+    assert len(values(text, "settling_us")) == 1
+    assert has_error(text)
 
 
 # ----------------------------------------------------------------------

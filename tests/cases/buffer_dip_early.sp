@@ -1,11 +1,14 @@
-* buffer_dip_early: buffer node with its deeper dip early in the window
+* buffer_dip_early: buffer node with its deeper dip in the first window
 * ----------------------------------------------------------------------
-* buffer_dip_early.sp  buffer node with its deeper dip early in the window
+* buffer_dip_early.sp  buffer node with its deeper dip in the first window
 * ----------------------------------------------------------------------
 
-* node x three levels down, as in the channel
+* node x three levels down, as in the channel, dipping in both sampling
+* windows and deepest after each has ended
 .subckt output_stage
-vx     x     0     pwl(0 0.9 71u 0.9 71.5u -0.25 72u 0.9 79u 0.9 79.5u -0.1 80u 0.9 94u 0.9 94.5u -0.5 95u 0.9)
+vx     x     0     pwl(0 0.9 71u 0.9 71.5u -0.25 72u 0.9 79u 0.9 79.5u -0.1 80u 0.9
++                      94u 0.9 94.5u -0.5 95u 0.9 131u 0.9 131.5u -0.15 132u 0.9
++                      154u 0.9 154.5u -0.5 155u 0.9)
 .ends output_stage
 
 .subckt amplifier
@@ -19,5 +22,5 @@ xamp   amplifier
 xdut   channel
 
 .control
-tran 50n 100u
+tran 50n 160u
 .endc
