@@ -121,5 +121,32 @@ op-point: netlist
 	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' checks/op_point.sp > build/checks/op_point.sp
 	cd build/checks && ngspice -b op_point.sp | sed -n '/^v(vout)/,$$p'
 
+.PHONY: output-range trim-drift
+
+# incremental gain over the output swing at the five sign-off corners
+output-range: netlist layout
+	@mkdir -p build/output-range
+	signoff sim checks/checks.toml output_range --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  -j $(JOBS) --out build/output-range/run > build/output-range/run.log 2>&1 || { tail -5 build/output-range/run.log; exit 1; }
+	$(PYTHON) plots/output_range.py build/output-range/run/spec/output_range --plot doc/output_range.png
+
+# The trim bench's 20 seeds at tt, each trimmed at 27 C and 1.8 V and read
+# with its code held at 0 and 70 C and at 1.62 and 1.98 V, then the nominal
+# part trimmed at fs, 1.62 V, high passives and 27 C. The trim bench's own
+# run shows that the drift runs hold the same parts.
+trim-drift: netlist layout
+	@mkdir -p build/trim-drift
+	signoff sim signoff/preamp.toml trim --corner tt --samples 20 -j $(JOBS) \
+	  --out build/trim-drift/trim > build/trim-drift/trim.log 2>&1 || { tail -5 build/trim-drift/trim.log; exit 1; }
+	signoff sim records/drift.toml drift --corner tt --samples 20 -j $(JOBS) \
+	  --out build/trim-drift/parts > build/trim-drift/parts.log 2>&1 || { tail -5 build/trim-drift/parts.log; exit 1; }
+	signoff sim records/drift.toml drift --corner fs_1v62_27_high \
+	  --out build/trim-drift/nominal > build/trim-drift/nominal.log 2>&1 || { tail -5 build/trim-drift/nominal.log; exit 1; }
+	$(PYTHON) -m preamp.drift build/trim-drift/parts/spec/drift --trim build/trim-drift/trim/spec/trim \
+	  > build/trim-drift/parts.txt
+	$(PYTHON) -m preamp.drift build/trim-drift/nominal/spec/drift > build/trim-drift/nominal.txt
+	@echo "20 seeds at tt, trimmed at 27 C and 1.8 V:"; cat build/trim-drift/parts.txt
+	@echo; echo "nominal part, trimmed at fs, 1.62 V, high passives, 27 C:"; cat build/trim-drift/nominal.txt
+
 clean:
 	rm -rf build

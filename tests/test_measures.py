@@ -2,6 +2,7 @@
 # test_measures.py  bench measurement includes on known signals
 # ----------------------------------------------------------------------
 
+import importlib.util
 import math
 import os
 import re
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from preamp.ngspice import read_value
+from preamp.ngspice import SpiceError, read_value
 
 ROOT     = Path(__file__).resolve().parent.parent
 BENCHES  = ROOT / "benches"
@@ -300,6 +301,87 @@ def test_channel_missing_falling_window(tmp_path):
     assert not printed(text, "settling_fall_us")
     assert len(values(text, "settling_us")) == 1
     assert has_error(text)
+
+
+# ----------------------------------------------------------------------
+# Output range
+# ----------------------------------------------------------------------
+
+RANGE = "../checks/output_range_measure.inc"
+
+
+def test_output_range_cubic(tmp_path):
+    text = simulate(tmp_path, RANGE, "output_range_cubic")
+
+    low, high = -0.05, 0.09
+    assert 9.98 - 3 * 13.3067 * low**2 == pytest.approx(0.99 * 9.98, abs=1e-4)
+    assert 9.98 - 3 * 4.10700 * high**2 == pytest.approx(0.99 * 9.98, abs=1e-4)
+
+    assert not has_error(text)
+    assert read_value(text, "gain_at_ref") == pytest.approx(9.98, abs=1e-4)
+    assert read_value(text, "output_low_v") == pytest.approx(
+        0.6 + 9.98 * low - 13.3067 * low**3, abs=1e-3)
+    assert read_value(text, "output_high_v") == pytest.approx(
+        0.6 + 9.98 * high - 4.10700 * high**3, abs=1e-3)
+
+
+# the 0.5 mV sweep step puts a bend within 5 mV of vout
+def test_output_range_takes_the_bends_nearest_ref(tmp_path):
+    text = simulate(tmp_path, RANGE, "output_range_kink")
+
+    assert not has_error(text)
+    assert read_value(text, "gain_at_ref") == pytest.approx(10, abs=1e-4)
+    assert read_value(text, "output_low_v") == pytest.approx(0.2, abs=0.006)
+    assert read_value(text, "output_high_v") == pytest.approx(1.5, abs=0.006)
+
+
+def test_output_range_without_ends(tmp_path):
+    text = simulate(tmp_path, RANGE, "output_range_linear")
+
+    assert read_value(text, "gain_at_ref") == pytest.approx(10, abs=1e-4)
+    assert not printed(text, "output_low_v")
+    assert not printed(text, "output_high_v")
+    assert has_error(text)
+
+
+def test_output_range_without_ref(tmp_path):
+    text = simulate(tmp_path, RANGE, "output_range_stuck")
+
+    assert not printed(text, "gain_at_ref")
+    assert not printed(text, "output_low_v")
+    assert not printed(text, "output_high_v")
+    assert has_error(text)
+
+
+def output_range_script():
+    path = ROOT / "plots" / "output_range.py"
+    spec = importlib.util.spec_from_file_location("output_range", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_output_range_reader(tmp_path):
+    text = simulate(tmp_path, RANGE, "output_range_cubic")
+    (tmp_path / "run.log").write_text(text)
+
+    gain, low, high = output_range_script().ends(tmp_path)
+    vout, slope = output_range_script().curve(tmp_path)
+
+    assert gain == pytest.approx(9.98, abs=1e-4)
+    assert low == pytest.approx(0.1027, abs=1e-3)
+    assert high == pytest.approx(1.4952, abs=1e-3)
+    assert len(vout) == len(slope) == 441
+    assert max(slope) == pytest.approx(9.98, abs=1e-3)
+
+
+def test_output_range_reader_fails_without_ends(tmp_path):
+    text = simulate(tmp_path, RANGE, "output_range_linear")
+    (tmp_path / "run.log").write_text(text)
+
+    with pytest.raises(SpiceError):
+        output_range_script().ends(tmp_path)
+    assert output_range_script().main([str(tmp_path / "absent")]) == 1
 
 
 # ----------------------------------------------------------------------
