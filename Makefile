@@ -123,7 +123,8 @@ op-point: netlist
 
 .PHONY: output-range trim-drift
 
-# incremental gain over the output swing at the five sign-off corners
+# incremental gain over the output swing at the five sign-off corners,
+# with its plot in doc/output_range.png
 output-range: netlist layout
 	@mkdir -p build/output-range
 	signoff sim checks/checks.toml output_range --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
