@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {iref diode, 5 uA, long for flicker} 305 -412 0 1 0.2 0.2 {}
+T {iref diode, 5 uA, 8/8 for flicker} 305 -412 0 1 0.2 0.2 {}
 T {1:1 copy into the vbp diode} 590 -412 0 0 0.2 0.2 {}
 T {vbp diode, the 5 uA PMOS unit} 565 -892 0 1 0.2 0.2 {}
 T {replica of the buffer source MS, full current, same degeneration} 910 -892 0 0 0.2 0.2 {}
@@ -71,8 +71,8 @@ N 220 -440 320 -440 {}
 N 480 -920 580 -920 {}
 C {devices/title.sym} 300 -200 0 0 {name=l0 author="autumn-preamp"}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -440 0 1 {name=MN0
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,8 +85,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -440 0 0 {name=MN5
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -183,8 +183,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -440 0 0 {name=MN8
-L=4
-W=0.9
+L=8
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
