@@ -21,7 +21,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 MAGIC    := magic -dnull -noconsole \
             -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 pair-op op-point clean
+.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range pair-op op-point clean
 
 all: netlist layout
 
@@ -125,8 +125,6 @@ op-point: netlist
 	@mkdir -p build/checks
 	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' checks/op_point.sp > build/checks/op_point.sp
 	cd build/checks && ngspice -b op_point.sp | sed -n '/^v(vout)/,$$p'
-
-.PHONY: output-range trim-drift
 
 # incremental gain over the output swing at the five sign-off corners,
 # with its plot in doc/output_range.png
