@@ -9,16 +9,17 @@ autumn-preamp: trimmed gain-of-10 biopotential preamplifier, SKY130
 1 Features
 ==========
 
-- Closed-loop gain of 10 (9.986 at tt) set by ten matched res_high_po units
-- Input noise of 3.24 uVrms from 0.5 to 150 Hz at tt, 3.87 uVrms worst
+- Closed-loop gain of 10 (9.987 at tt) set by ten matched res_high_po units
+- Input noise of 2.88 uVrms from 0.5 to 150 Hz at tt and midscale, 3.70 uVrms
+  worst over the corners and the trim codes
 - Input offset within 0.12 mV after trim over 200 mismatch seeds, from
-  0.64 mV sigma before trim
-- 6-bit offset trim with a 0.175 mV step, set through static CMOS pins
+  0.63 mV sigma before trim
+- 6-bit offset trim with a 0.181 mV step, set through static CMOS pins
 - Drives a SAR converter's 10 pF sampling capacitor directly, settling to
-  1 mV in 1.53 us at worst
-- 0.316 mW from 1.8 V at tt, 1.62 V to 1.98 V and 0 C to 70 C
+  1 mV in 1.76 us at worst
+- 0.317 mW from 1.8 V at tt, 1.62 V to 1.98 V and 0 C to 70 C
 - Two-stage amplifier with current-buffer (Ahuja) compensation, 76 dB open
-  loop gain and 5.2 MHz unity-gain bandwidth at worst
+  loop gain and 5.5 MHz unity-gain bandwidth at worst
 - Python model of gain error, offset and noise, fed by block simulations
 
 2 Description
@@ -102,12 +103,17 @@ Temperature                         0        27       70       C
 Bias current into iref                       5                 uA
 Reference on ref                             0.6               V
 Load on vout, sampling capacitor             10                pF
-Signal at vout about ref            0                 0.5      V
+Linear output, vout                 0.18              1.47     V
 =================================== ======== ======== ======== ======
 
-The last row is the step that the channel and trim benches apply (50 mV
-in, 0.5 V out, positive only); the output swing beyond it was not
-characterised.
+The linear output is the range over which the incremental gain stays
+within 1% of its value at ref, taken at the worst corner from run H,
+`make output-range`. The range ends at 0.12 to 0.18 V below and at 1.47
+to 1.84 V above, over the five sign-off corners, so a signal may swing
+0.42 V below ref and 0.87 V above it. The channel bench steps the input
+by 50 mV each way, so its falling step takes vout to 0.1 V, just below
+that range, where the gain is compressed by about 0.25% at tt (section
+4.2).
 
 4.2 Electrical characteristics
 ------------------------------
@@ -120,42 +126,51 @@ Source "extracted" means that amp_input and trim_dac are simulated from
 their extracted layouts (capacitance only) and the other cells from their
 schematics with estimated wire loads. Run A is `signoff run
 signoff/preamp.toml` (part of `make test`), run B `make mismatch-200`,
-run C `make trim-yield`, run D the model bench of run A, run E `signoff
-run signoff/core.toml`, and run G the trim transfer at tt over
-temperature and supply (section 8.3), all on this revision.
+run C `make trim-yield`, run D the model bench at the five corners
+(`signoff sim signoff/preamp.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`), run E `signoff run
+signoff/core.toml`, run F `make trim-drift`, run G the trim transfer at
+tt over temperature and supply (section 8.3), and run H `make
+output-range`, all on this revision.
 
 ============================================ =========== ======== ======== ======== ====== ============ ===
 Parameter                                    Limit       Min      Typ      Max      Unit   Source       Run
 ============================================ =========== ======== ======== ======== ====== ============ ===
-Open-loop DC gain, network and 10 pF load    >= 66       76.2     80.2     81.8     dB     extracted    A
-Unity-gain bandwidth, 10 pF                  >= 4        5.17     5.89     6.59     MHz    extracted    A
-Phase margin, unity gain, 0.6 V, 10 pF       >= 60       64.8     70.6     75.8     deg    extracted    A
-Phase margin, gain of 10, 10 pF              >= 60       78.2     78.8     79.5     deg    extracted    A
-CMRR at DC (stretch)                         >= 80                84.9              dB     extracted    A
-Closed-loop gain at DC                       9.9 to 10.1          9.986             V/V    extracted    A
-Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.958             10.018   V/V    extracted    A
-Closed-loop gain, 3 sigma over 200 seeds                 9.960             10.013   V/V    extracted    B
-Input noise, 0.5 to 150 Hz, .noise           <= 6        2.83     3.24     3.87     uVrms  extracted    A
-Supply power                                 <= 0.4               0.316             mW     extracted    A
-Settling to 1 mV on the 10 pF plate          <= 5        1.25     1.37     1.53     us     extracted    A
-Power-up to 1 mV of the rest level                       15.8     16.2     16.7     us     extracted    A
-Offset before trim, sigma of 20 seeds        reported             0.580             mV     extracted    A
-Offset before trim, sigma of 200 seeds                            0.642             mV     extracted    B
-Offset before trim, sigma                                         0.696             mV     model        C
-Offset after trim, 20 seeds                  within 0.3  -0.064            0.077    mV     extracted    A
-Offset after trim, 200 seeds                             -0.091            0.118    mV     extracted    B
-Offset after trim, 10,000 modelled parts                 -0.154            0.144    mV     model        C
-Untrimmed offset over half-range, 3 sigma    within 0.75 -0.334            0.291           extracted    A
-Trim step, input-referred                                         0.175             mV     model        C
-Model gain error against the transistors     within 10%           0.0003            %      model        D
+Open-loop DC gain, network and 10 pF load    >= 66       76.7     81.1     82.9     dB     extracted    A
+Unity-gain bandwidth, 10 pF                  >= 4        5.49     6.13     6.71     MHz    extracted    A
+Phase margin, unity gain, 0.6 V, 10 pF       >= 60       64.8     72.3     79.3     deg    extracted    A
+Phase margin, gain of 10, 10 pF              >= 60       79.0     79.2     79.5     deg    extracted    A
+CMRR at DC (stretch)                         >= 80                85.7              dB     extracted    A
+Closed-loop gain, rising step                9.9 to 10.1          9.987             V/V    extracted    A
+Closed-loop gain, falling step               9.9 to 10.1          9.963             V/V    extracted    A
+Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.951             10.015   V/V    extracted    A
+Closed-loop gain, 3 sigma over 200 seeds                 9.956             10.015   V/V    extracted    B
+Input noise, 0.5 to 150 Hz, worst code       <= 6        2.56     3.02     3.70     uVrms  extracted    A
+Input noise, 0.5 to 150 Hz, code 32                      2.42     2.88     3.56     uVrms  extracted    A
+Supply power                                 <= 0.4               0.317             mW     extracted    A
+Settling to 1 mV, rising, plate from 0 V     <= 5        1.40     1.56     1.76     us     extracted    A
+Settling to 1 mV, falling, plate from vdd    <= 5        0.10     0.49     0.79     us     extracted    A
+Power-up after iref, to 1 mV of rest                     9.67     10.1     10.6     us     extracted    A
+Offset before trim, sigma of 20 seeds        reported             0.727             mV     extracted    A
+Offset before trim, sigma of 200 seeds                            0.632             mV     extracted    B
+Offset before trim, sigma                                         0.669             mV     model        C
+Offset after trim, 20 seeds                  within 0.3  -0.066            0.087    mV     extracted    A
+Offset after trim, 200 seeds                             -0.120            0.101    mV     extracted    B
+Offset after trim, 10,000 modelled parts                 -0.143            0.136    mV     model        C
+Untrimmed offset over half-range, 3 sigma    within 0.75 -0.387            0.375           extracted    A
+Trim step, input-referred                                         0.181             mV     model        C
+Model gain error against the transistors     within 10%  -0.00001 0.00005  0.0003   %      model        D
 First-stage transconductance                 >= 110      147               178      uS     extracted    E
 Trim DAC DNL, 20 seeds                       <= 1                          0.48     LSB    extracted    E
 ============================================ =========== ======== ======== ======== ====== ============ ===
 
-CMRR is a stretch row, held at tt alone. The model bench measures it at
-every corner (section 4.4), and it is lowest at ff_hot, 57.6 dB, where the
-pair's output conductance is highest; it enters the gain error through
-the common-mode term (section 6.4).
+The noise row takes the worst of trim codes 0, 32 and 63. At codes 0 and
+63 the noise of vbt no longer cancels between the DAC's two outputs, so
+those codes read about 5% above code 32. CMRR is a stretch row, held at
+tt alone. The model bench measures it at every corner (section 4.4), and
+it is lowest at ff_hot, 57.5 dB, where the pair's output conductance is
+highest; it enters the gain error through the common-mode term (section
+6.4).
 
 The project's own rows hold the operating margins at every sign-off
 corner. The following table gives them from run A.
@@ -163,81 +178,114 @@ corner. The following table gives them from run A.
 ============================================ =========== ======== ======== ====== ============
 Parameter                                    Limit       Worst    Corner   Unit   Source
 ============================================ =========== ======== ======== ====== ============
-Tail VSD above its saturation voltage        >= 50       204      ss_cold  mV     extracted
+Tail VSD above its saturation voltage        >= 50       203      ss_cold  mV     extracted
 Pair VSD above its saturation voltage        >= 80       215      ff_hot   mV     extracted
-Lowest buffer node, plate at 0 V             >= -300     -27      ff_hot   mV     extracted
-Shift of vout while the switch is open       <= 2        0.0005   tt       mV     extracted
+Lowest buffer node, plate at 0 V             >= -300     166      ff_hot   mV     extracted
+Shift of vout while the switch is open       <= 2        0.068    ff_hot   mV     extracted
+Noise outside amp_input, code 32             <= 1.2      0.79     ff_hot   uVrms  extracted
 ============================================ =========== ======== ======== ====== ============
+
+The last row is the noise of every source outside amp_input (the buffer's
+source and sink, the bias mirror, the DAC and the network), referred to
+the input. The following table gives the noise bench's split at code 32
+from run A, beside the total at that code.
+
+========== ================ ================ ============
+Corner     amp_input        Everything else  Total
+========== ================ ================ ============
+tt         2.81 uVrms       0.64 uVrms       2.88 uVrms
+ss_cold    2.36 uVrms       0.55 uVrms       2.42 uVrms
+ss_hot     2.77 uVrms       0.62 uVrms       2.84 uVrms
+ff_cold    2.97 uVrms       0.68 uVrms       3.05 uVrms
+ff_hot     3.47 uVrms       0.79 uVrms       3.56 uVrms
+========== ================ ================ ============
 
 4.3 Outside the sign-off corners
 --------------------------------
 
 The binding rows also hold at nine crossing corners (fast at 1.62 V and
 hot, slow with low passives, and the PDK's skewed fs and sf sets), which
-doc/crossings.rst lists from `make crossings`. Two figures move there
-beyond what the specification holds at tt.
+doc/crossings.rst lists from `make crossings`. Three figures move there
+beyond what the specification holds at tt. The falling step's gain, with
+vout at 0.1 V below the linear output range, reads down to 9.582 at fs,
+1.98 V, 70 C (section 4.1).
 
 The closed-loop gain depends on the common-mode term at the fs corner and
-70 C, where the pair's output conductance takes the CMRR to about 42 dB.
+70 C, where the pair's output conductance takes the CMRR to about 43 dB.
 Its sign follows the supply and resistor corner, so the gain is high with
 high passives at 1.62 V and low with low passives at 1.98 V. The
 following table gives the gain over 20 seeds from `signoff sim
 crossings/crossings.toml trim --corner fs_1v62_hot_high,fs_1v98_hot_low
---samples 20` (extracted), beside the model's common-mode term from the
-model bench at the same corners.
+--samples 20` (extracted), beside the model's terms from `signoff sim
+crossings/crossings.toml model` at the same corners.
 
 ================================ ================= ====================== ======================
 Corner                           Gain, 20 seeds    Common-mode term       Loop term
 ================================ ================= ====================== ======================
-fs, 1.62 V, 70 C, high passives  9.999 to 10.061   -6671 ppm              3091 ppm
-fs, 1.98 V, 70 C, low passives   9.872 to 9.920    +7609 ppm              3433 ppm
-tt, 1.8 V, 27 C (run A)          9.967 to 10.004   +57 ppm                974 ppm
+fs, 1.62 V, 70 C, high passives  9.985 to 10.071   -7049 ppm              2979 ppm
+fs, 1.98 V, 70 C, low passives   9.865 to 9.923    +7598 ppm              3334 ppm
+tt, 1.8 V, 27 C (run A)          9.959 to 10.006   +52 ppm                877 ppm
 ================================ ================= ====================== ======================
 
-The offset drifts with temperature most at fs with high passives. The
-following table gives the input offset at code 32 from `signoff sim
-plots/plots.toml transfer` with `--at temp=27,70` (extracted, no
-mismatch). A part trimmed at 27 C and used at 70 C at fs can therefore
-miss the 0.3 mV of the trim row, and section 8.3 gives the remedy.
+At fs, 1.98 V and low passives the gain's 3 sigma spread over the 20
+seeds reaches 9.857, below the 9.9 that the specification holds at tt
+alone.
 
-================================ ============= ============= =============
-Corner                           27 C          70 C          Drift
-================================ ============= ============= =============
-fs, 1.62 V, high passives        -0.550 mV     -1.054 mV     -0.50 mV
-fs, 1.98 V, high passives        -0.628 mV     -1.218 mV     -0.59 mV
-tt, 1.8 V                        -0.304 mV     -0.390 mV     -0.086 mV
-================================ ============= ============= =============
+The trimmed offset drifts with temperature. The following table gives
+run F, `make trim-drift`, which trims parts at 27 C and reads them with
+the code held (extracted). The 20 seeds are trimmed at tt and 1.8 V, the
+nominal part (no mismatch) at fs, 1.62 V and high passives; doc/records.rst
+lists every part.
+
+================================ ============= ============= ============= =============
+Parts                            Trimmed       0 C           70 C          Worst part
+================================ ============= ============= ============= =============
+20 seeds, tt, 1.8 V              -0.066 to     -0.076 to     -0.186 to     -0.186 mV
+                                 +0.087 mV     +0.131 mV     +0.136 mV     at 70 C
+Nominal part, fs, 1.62 V, high   -0.085 mV     -0.005 mV     -0.445 mV     -0.445 mV
+passives                                                                   at 70 C
+================================ ============= ============= ============= =============
+
+Every seed at tt holds 0.3 mV from 0 to 70 C and from 1.62 to 1.98 V. The
+nominal part at fs misses it at 70 C, so a part trimmed at 27 C and used
+hot at that corner can leave the trim row, and section 8.3 gives the
+remedy.
 
 4.4 Model against the transistors
 ---------------------------------
 
 The model (section 6.5) is compared with the channel's own closed-loop
 gain in the same bench. The following table gives the comparison from
-`signoff sim crossings/crossings.toml model` at seven corners
-(extracted), of which the specification holds the tt row.
+run D at the five sign-off corners and from `signoff sim
+crossings/crossings.toml model` at two fs corners (extracted), of which
+the specification holds the tt row. The model's A0 is built from the
+blocks, and the amplifier's is read from the whole amplifier in the same
+bench.
 
-================== ======== ======== =============== ============= =============
-Corner             A0       CMRR     Gain, model     Gain error    Difference
-================== ======== ======== =============== ============= =============
-tt                 80.2 dB  84.9 dB  9.9852          0.1031 %      0.0003 %
-ss_cold            81.8 dB  82.0 dB  9.9886          0.0736 %      0.0005 %
-ss_hot             80.5 dB  73.4 dB  9.9888          0.0732 %      0.0006 %
-ff_cold            79.3 dB  69.3 dB  9.9804          0.1423 %      0.0001 %
-ff_hot             76.2 dB  57.6 dB  9.9663          0.2861 %      0.0001 %
-fs, 1.62 V, 70 C   70.2 dB  43.5 dB  10.032          -0.3572 %     0.0000 %
-fs, 1.98 V, 70 C   69.3 dB  42.4 dB  9.8852          1.0974 %      0.0000 %
-================== ======== ======== =============== ============= =============
+================== ========= ========= ======== =========== ============ =============
+Corner             A0,       A0,       CMRR     Gain,       Gain error   Difference
+                   model     amplifier          model
+================== ========= ========= ======== =========== ============ =============
+tt                 81.13 dB  81.13 dB  85.7 dB  9.9862      0.0929 %     0.00005 %
+ss_cold            82.92 dB  82.92 dB  81.0 dB  9.9897      0.0625 %     0.0003 %
+ss_hot             81.43 dB  81.43 dB  72.8 dB  9.9899      0.0618 %     0.0002 %
+ff_cold            80.13 dB  80.13 dB  69.3 dB  9.9814      0.1326 %     0.00002 %
+ff_hot             76.75 dB  76.75 dB  57.5 dB  9.9671      0.2780 %     -0.00001 %
+fs, 1.62 V, 70 C   70.49 dB  70.49 dB  43.0 dB  10.037      -0.4063 %    -0.00003 %
+fs, 1.98 V, 70 C   69.51 dB  69.51 dB  42.4 dB  9.8862      1.0865 %     0.000002 %
+================== ========= ========= ======== =========== ============ =============
 
 Without its common-mode term the model would miss the tt gain error by
-5.5% (974 ppm against 1031 ppm). At the fs corners that term is larger
+5.6% (877 ppm against 929 ppm). At the fs corners that term is larger
 than the loop term, and at 1.62 V it turns the error negative.
 
 5 Typical performance characteristics
 =====================================
 
 The plots are written by `make plots` (plots/plots.py), which runs the
-benches that it plots. Every curve is from the extracted core at tt, 1.8 V
-and 27 C unless its legend names another corner.
+benches that it plots, except Figure 6, which `make output-range`
+writes. Every curve is from the extracted core at tt, 1.8 V and 27 C
+unless its legend names another corner.
 
 .. figure:: openloop.png
 
@@ -246,17 +294,17 @@ and 27 C unless its legend names another corner.
 
 .. figure:: noise.png
 
-   Figure 2. Input-referred noise density of the channel (.noise, noise
-   bench) and the model's flicker-plus-white fit with the network's
-   thermal noise. The shaded band is 0.5 to 150 Hz. The channel's
-   flicker noise falls slightly faster than 1/f, which the two-term fit
-   does not follow, so the curves part by about 20% at 0.5 Hz while the
-   integrated figures agree within 2%.
+   Figure 2. Input-referred noise density of the channel at code 32
+   (.noise, noise bench) and the model's flicker-plus-white fit with the
+   network's thermal noise. The shaded band is 0.5 to 150 Hz. The
+   channel's flicker noise falls slightly faster than 1/f, which the
+   two-term fit does not follow, so the curves part by about 25% at
+   0.5 Hz, and the integrated figures by 6% (2.72 against 2.88 uVrms).
 
 .. figure:: settling.png
 
    Figure 3. vout and the sampling plate as the switch connects a plate
-   at 0.2 V. channel bench.
+   reset to 0 V. channel bench.
 
 .. figure:: trim_transfer.png
 
@@ -267,6 +315,12 @@ and 27 C unless its legend names another corner.
 
    Figure 5. Input offset before and after trim, 200 mismatch seeds on
    transistors (trim bench) and 10,000 modelled parts.
+
+.. figure:: output_range.png
+
+   Figure 6. Incremental closed-loop gain against vout, code 32, at the
+   five sign-off corners, from run H. The dashed lines are 1% from the
+   gain at ref.
 
 6 Theory of operation
 =====================
@@ -286,9 +340,13 @@ doublet near the unity-gain frequency.
 The second stage is M6 (eight 7/1 um units) with the source M7 (eighteen
 20/4 um units, 91 uA). Cc (cap_mim_m3_1, 47 x 47 um, 4.4 pF) returns from
 vout to node x, the source of the common-gate buffer MB, whose drain
-drives out1. MB has its own source MS into x and its own sink MK/ML from
-out1, matched to the bias mirror's replicas so the two track across
-corners. Because Cc no longer carries the feedforward current, the
+drives out1. MB has its own source MS into x (five 640/2 um units over
+9.5 kohm of res_high_po) and its own sink MK/ML from out1 (five stacks of
+48/10 um units over 8.6 kohm), matched to the bias mirror's replicas MP6
+and MN6/MN7, which are drawn and degenerated alike, so the two track
+across corners. The degeneration lowers the flicker noise of the four
+groups, which reach the input through out1, so that every source outside
+amp_input gives 0.64 uVrms at tt (noise bench). Because Cc no longer carries the feedforward current, the
 right-half-plane zero of a plain Miller capacitor is gone, and the output
 pole moves to about gm6 Cc / (C1 (CL + Cc)). The unity-gain frequency is
 gm1 / (2 pi Cc).
@@ -312,7 +370,7 @@ The DAC holds 63 unit sources (1/8 um, 15 nA each) in binary groups. Each
 bit steers its group to load_a (the mirror's diode side) while it is 0 and
 to out1 while it is 1, so the total current is the same at every code and
 a higher code lowers vout. One unit moved from one side to the other
-changes the input offset by 2 Iu / gm1, 0.175 mV.
+changes the input offset by 2 Iu / gm1, 0.181 mV.
 
 6.4 Gain error
 --------------
@@ -339,14 +397,41 @@ after trim, and its noise from the equations of this section. The model
 bench (benches/model.py) takes every parameter from block simulations at
 the corner of its run, through the same netlists as the other benches.
 
-- The open-loop amplifier, with the network and 10 pF on its output, gives
-  A0 and Acm at 1 Hz and the input noise density.
-- The network alone gives beta and its source resistance at fb.
-- The DAC alone, with its outputs held at the amplifier's load_a and out1,
-  gives the unit current and its midscale term.
+- The whole amplifier, with the network and 10 pF on its output, gives
+  the operating point of every node between the blocks and the input
+  noise density. Its own A0 and Acm at 1 Hz are printed beside the
+  model's and take no part in it.
+- amp_input alone, with its inputs, vbp and out1 held at their operating
+  levels and the DAC's trim_a current fed into load_a, gives its
+  differential and common-mode transconductance into out1 and its own
+  conductance at out1.
+- amp_output alone, with out1 and vout held, gives M6's transconductance
+  into vout, its conductance at vout, and the conductance that the
+  buffer and its sink present at out1.
+- The DAC alone, with its outputs held at load_a and out1, gives the unit
+  current, its midscale term, the currents of both outputs and the
+  conductance of trim_b.
+- The network alone gives beta, its conductance at sense and its source
+  resistance at fb.
 - Replicas of each offset source on the amplifier's own node voltages, 64
-  of each, give the nominal currents and, with mismatch on, each source's
-  sigma.
+  of each with its degeneration, give the nominal currents and, with
+  mismatch on, each source's sigma.
+
+The open-loop gain is the product of the two stages' Norton figures,
+
+    A0 = gm1 / (g_in + g_out + g_dac) * gm6 / (g_2 + g_net)
+
+where g_in, g_out and g_dac are the conductances of amp_input, the
+buffer with its sink, and trim_b at out1, and g_2 and g_net those of M6
+with M7 and of the network at vout. Acm takes the common-mode
+transconductance of amp_input in place of gm1. The stages meet only at
+out1 and vout at 1 Hz, so the model's A0 matches the whole amplifier's
+within 0.001% at every sign-off corner once each block carries its
+channel current. The bench prints the DC current that the three blocks
+leave at out1 at their held levels, which must be near zero. A block
+off its channel current moves the gain error by percent: with the DAC's
+trim_a current left out of amp_input's run, the difference read 6.06%
+at tt (doc/failures.rst, note 19).
 
 The input offset before trim is the sum of its sources,
 
@@ -363,9 +448,9 @@ The noise is the amplifier's density fitted as flicker over frequency plus
 white, integrated from 0.5 to 150 Hz, with 4kT times the network's source
 resistance added. The fit takes the flicker term from the points from 0.5
 to 150 Hz and the white term from those from 10 to 100 kHz, above the
-flicker corner. At tt it gives 1316 nV/rtHz at 1 Hz and a white floor of
-28.3 nV/rtHz, and the model gives 3.17 uVrms against 3.24 uVrms from the
-noise bench (run D against run A).
+flicker corner. At tt it gives 1130 nV/rtHz at 1 Hz and a white floor of
+20.9 nV/rtHz, and the model gives 2.72 uVrms against 2.88 uVrms from the
+noise bench at code 32 (run D against run A).
 
 7 Port from the 0.25 um design
 ==============================
@@ -383,8 +468,10 @@ Input pair             2.5/0.5 um, 1.25 um2     200/4 um lvt, 800 um2        the
                                                                              well inside the trim range; the lvt device
                                                                              keeps the tail in saturation at 1.62 V, 0 C
 Device lengths         0.5 um throughout        4 um pair, tail and M7;      flicker noise, matching and gain where the
-                                                16 to 40 um bias stacks;     signal is slow, short devices only where
-                                                1 um M6; 0.5 um buffer       the output pole and the buffer need speed
+                                                2 to 10 um degenerated       signal is slow, short devices only where
+                                                buffer bias; 8 um iref       the output pole and the buffer need speed
+                                                mirror; 1 um M6; 0.5 um
+                                                buffer
 Cc against CL          2 pF for 10 pF (0.2)     4.4 pF for 10 pF (0.44)      set by UGB = gm1 / (2 pi Cc), because the
                                                                              current buffer moves the output pole away,
                                                                              rather than by the 0.22 CL rule of the
@@ -401,8 +488,8 @@ sense must join vout on the amplifier's side of the SAR's sampling
 switch, never on the sampling capacitor's plate. With sense on the plate
 the loop opens whenever the switch opens for conversion, vout runs to a
 rail and the network discharges the held sample. With sense at vout the
-output moves by 0.0005 mV while the switch is open (run A), and the
-10 pF plate settles to 1 mV within 1.53 us of the switch closing.
+output moves by 0.068 mV at most while the switch is open (run A), and the
+10 pF plate settles to 1 mV within 1.76 us of the switch closing.
 
 8.2 Trim procedure
 ------------------
@@ -425,31 +512,33 @@ current is too, while gm1 of a pair near weak inversion falls as the
 temperature rises. The step therefore grows with temperature, and the
 correction that a code makes grows with it. The following table gives
 the nominal part (no mismatch) at tt, trimmed at 27 C and 1.8 V to code
-30, from run G, `signoff sim plots/plots.toml transfer --corner tt --at
+31, from run G, `signoff sim plots/plots.toml transfer --corner tt --at
 temp=0,27,70 --at vdd=1.62,1.8,1.98` (extracted).
 
 ====================== ============ ============ ============
 Condition              Offset at    Shift from   Trim step
-                       code 30      27 C, 1.8 V
+                       code 31      27 C, 1.8 V
 ====================== ============ ============ ============
-0 C, 1.62 to 1.98 V    0.031 to     -0.011 to    0.162 to
-                       0.068 mV     +0.025 mV    0.163 mV
-27 C, 1.62 to 1.98 V   0.026 to     -0.017 to    0.175 to
-                       0.062 mV     +0.020 mV    0.176 mV
-70 C, 1.62 to 1.98 V   -0.029 to    -0.071 to    0.193 to
-                       0.014 mV     -0.028 mV    0.194 mV
+0 C, 1.62 to 1.98 V    -0.022 to    +0.011 to    0.169 to
+                       +0.001 mV    +0.034 mV    0.170 mV
+27 C, 1.62 to 1.98 V   -0.043 to    -0.010 to    0.181 to
+                       -0.022 mV    +0.011 mV    0.182 mV
+70 C, 1.62 to 1.98 V   -0.100 to    -0.067 to    0.198 to
+                       -0.086 mV    -0.052 mV    0.199 mV
 ====================== ============ ============ ============
 
 The trim step is the range from code 0 to code 63 over 63. It is 7% below
-its 27 C value at 0 C and 10% above it at 70 C, so a part whose untrimmed
-offset is Vos drifts after trim by about -0.07 Vos at 0 C and +0.10 Vos at
-70 C, besides the nominal part's own shift in the table. A part 3 sigma
-out (1.9 mV from the 200-seed sigma of run B) so moves by about 0.19 mV
-at 70 C, which with its residual of up to 0.15 mV can go beyond the 0.3 mV of
-the trim row; that row is held at 27 C alone. At the fs corner with high
-passives even the nominal part moves by 0.59 mV from 27 to 70 C (section
-4.3). A part that must hold 0.3 mV over temperature is best trimmed at its
-operating temperature, or biased with an iref that rises with absolute
+its 27 C value at 0 C and 9% above it at 70 C, so a part whose untrimmed
+offset is Vos drifts after trim by about -0.07 Vos at 0 C and +0.09 Vos at
+70 C, besides the nominal part's own shift in the table. Over the 20
+seeds of run F, trimmed at tt, the worst part reads -0.186 mV at 70 C,
+inside the 0.3 mV of the trim row, which is held at 27 C alone. A part
+further out (1.9 mV, 3 sigma of the 200-seed run B) moves by about
+0.17 mV at 70 C, which with its residual of up to 0.14 mV can go beyond
+0.3 mV. At the fs corner with high passives the nominal part already
+reads -0.445 mV at 70 C after a trim at 27 C (section 4.3). A part that
+must hold 0.3 mV over temperature is best trimmed at its operating
+temperature, or biased with an iref that rises with absolute
 temperature, which holds the step; neither was simulated here.
 
 8.4 Power-up
@@ -457,28 +546,30 @@ temperature, which holds the step; neither was simulated here.
 
 The bias comes from iref, and the channel starts from a supply ramp with
 no start-up circuit. In the channel bench the supply and the trim code
-ramp up together over 5 us, with the 5 uA of iref and the 0.6 V of ref
-present from the start, and vout comes within 1 mV of
-its rest level 16.2 us after the ramp starts at tt, and 15.8 us (ff_cold)
-to 16.7 us (ss_hot) over the sign-off corners (run A). A conversion
-should not start before then.
+ramp up together over 5 us, the 5 uA of iref arrives 10 us later, and
+vout comes within 1 mV of its rest level 10.1 us after iref at tt, and
+9.7 us (ff_hot) to 10.6 us (ss_cold) over the sign-off corners (run A).
+A conversion should not start before then.
 
 9 Layout
 ========
 
 amp_input and trim_dac are drawn by the Magic scripts in layout/ from
 the PDK's device generators. The pair is an ABBA/BAAB array of 40 fingers
-with dummies in one n-well on the tail, and the DAC is a 7 x 9
-common-centroid array with the LSB at the centre and a ring of 36 dummies.
-Both pass DRC and LVS in run E.
+with dummies in one n-well on the tail, inside a p+ substrate ring, and
+its drain tracks swap order between the two rows, so dp1 and dp2 carry
+the same extracted capacitance to every net within 5%. The pair's and
+the mirror's drains leave the cell as separate ports. The DAC is a 7 x 9
+common-centroid array with the LSB at the centre and a ring of 36
+dummies. Both pass DRC and LVS in run E.
 
 .. figure:: amp_input.png
 
-   Figure 6. amp_input, 155.7 x 73.4 um.
+   Figure 7. amp_input, 158.7 x 80.5 um.
 
 .. figure:: trim_dac.png
 
-   Figure 7. trim_dac, 104.3 x 50.0 um.
+   Figure 8. trim_dac, 104.3 x 50.0 um.
 
 10 Verification status
 ======================
@@ -503,16 +594,18 @@ sign-off sees a designer's slip. Each is caught in its run.
 =============== ================================== ===================== ============
 Fault           Slip                               Caught by             Run
 =============== ================================== ===================== ============
-miller_cc       Cc returned to out1 as a plain     phase margin          A
-                Miller capacitor
-m7_min_length   M7 at the kit's minimum length,    DC gain, with no      A
-                0.15 um                            value at any corner
+miller_cc       Cc returned to out1 as a plain     phase margin, 28.4    A
+                Miller capacitor                   deg at ff_cold
+m6_min_length   M6 at the kit's minimum length,    DC gain, 60.8 dB at   A
+                0.15 um                            ff_hot
 pair_fingers    one pair finger wired to the       LVS                   E
                 other side in the layout
 =============== ================================== ===================== ============
 
-The M7 fault also moves the model: with it, the model bench prints an A0
-of -18.1 dB at tt and -21.8 dB at ff_hot, against 80.2 and 76.2 dB
-without it (`signoff sim signoff/preamp.toml model --corner tt,ff_hot` on
-a patched copy). The gain difference stays below 1e-10 %, because model
-and transistors share the broken amplifier.
+The M6 fault keeps the bias working, so every figure is still printed,
+and it moves the model with the transistors. On a patched copy
+(`signoff sim signoff/preamp.toml openloop model --corner tt,ff_hot`) the
+openloop bench reads an A0 of 65.58 dB at tt and 60.82 dB at ff_hot, and
+the model 65.58 and 60.81 dB, against 81.13 and 76.75 dB without it. The
+model's second stage falls from 39.9 to 24.1 dB at tt, because M6's
+output conductance takes the conductance at vout from 8.8 to 99 uS.

@@ -126,11 +126,11 @@ ends), so with gm3 = 222 uS for the two units of a side
 and the input-referred mirror noise falls by (g_eff/gm3)^2 against the
 plain mirror of the same devices.
 
-The low-VT device and the degeneration together put load_a at 0.676 V,
+The low-VT device and the degeneration together put load_a at 0.677 V,
 level with out1 at 0.684 V, which VGS6 sets (`make op-point`). The pair
 devices then see nearly equal VSD, so their output conductances match and
 a common-mode input leaves out1 still. openloop at tt reads a CMRR of
-84.9 dB. The degeneration was 15.2 kohm until the pair margin at the fs
+85.7 dB. The degeneration was 15.2 kohm until the pair margin at the fs
 corner was found short (section 14 of doc/failures.rst).
 
 3.3 Output stage
@@ -142,7 +142,8 @@ devices, so that VGS6 holds out1 near load_a. With gm6 = 1.38 mS and the
 
     A2 = gm6 / (gds6 + gds7 + 1/201k) = 1.38 mS / 13.8 uS = 40 dB at tt.
 
-openloop reads A0 = 80.2 dB at tt and 76.2 dB at ff_hot.
+openloop reads A0 = 81.1 dB at tt and 76.7 dB at ff_hot (`signoff run
+signoff/preamp.toml`).
 
 3.4 Compensation
 ----------------
@@ -151,11 +152,11 @@ Cc is a 47 x 47 um cap_mim_m3_1 (4.4 pF), from
 
     UGB = gm1 / (2 pi Cc) = 167 uS / (2 pi 4.4 pF) = 6.0 MHz at tt,
 
-against 6.12 MHz read by openloop at tt and 5.48 MHz at ss_hot.
+against 6.13 MHz read by openloop at tt and 5.49 MHz at ss_hot.
 
 The common-gate buffer is five 20/0.5 um pfet_01v8 with their gate at vss,
 so x rests at their own VSG (0.983 V at tt). They carry 23 uA, and
-gm_cb = 387 uS = 2.3 gm1 (`make op-point`). That is below the 4 gm1 of the
+gm_cb = 388 uS = 2.3 gm1 (`make op-point`). That is below the 4 gm1 of the
 plan's budget. The margin is set mainly by the mirror's doublet, and the
 mirror size moves it by several degrees (sections 4 and 14 of
 doc/failures.rst), so the buffer current was not raised.
@@ -203,7 +204,14 @@ near 0.07 %.
 
 The vbn diode is a full-current replica, each group sized as its
 counterpart in the buffer, with MP7 (five buffer devices) setting MP6's
-VSD. A replica at a fifth of the current cost less power, but its own
+VSD. The 0.2 V across RN raises vbn to 0.90 V at tt, so MP7 keeps only
+12 mV above its saturation voltage there and leaves saturation at the
+70 C corners (60 mV short at ss_hot and ff_hot, 110 mV at fs, 1.62 V).
+xr then sits 40 to 98 mV above x, and MS runs 0.047% above MP6 at fs and
+70 C, about 0.07 mV at the input. MK also sees 0.44 V of VDS against
+MN6's 0.66 V, so the sink copies its replica 0.12 to 0.13% low at every
+corner, 0.18 mV at the input at tt, which the trim removes at 27 C but
+which moves by +0.05 mV from 27 to 70 C at tt. A replica at a fifth of the current cost less power, but its own
 noise reached out1 multiplied by 25 (section 1 of doc/failures.rst).
 
 The source current follows the resistors. Operating points of the
@@ -217,7 +225,12 @@ runs MS keeps at least 0.32 V of VSD above its saturation voltage
 The noise bench prints the input noise of every source outside
 amp_input at code 32 (noise_rest_uvrms), the floor that a chopped variant
 would keep. The project row noise_outside_input holds it to 1.2 uVrms at
-every corner. The following table gives it with its largest parts at tt,
+every corner. It is read at code 32 because a trimmed part sits near
+midscale (the 20 seeds of the trim bench land on codes 23 to 39), where
+the noise of vbt cancels between the DAC's outputs. At codes 0 and 63 the
+same figure reads 1.10 uVrms at tt and 1.25 uVrms at ff_hot, of which
+MN8 gives 0.86 uVrms, and at codes 16 and 47 about 0.92 uVrms at
+ff_hot. The following table gives it with its largest parts at tt,
 from `signoff sim signoff/preamp.toml noise --corner tt`, before and after
 the degeneration.
 
@@ -230,28 +243,31 @@ MS (source)                 0.69         0.23
 MP6 (replica source)        0.69         0.23
 ML, MN7 (lower halves)      0.36 each    0.14 each
 Feedback network, fb to ref 0.20         0.20
-MN0, MN5 (iref mirror)      0.17, 0.15   0.13, 0.11
-Everything outside          1.62         0.66
+MN0, MN5 (iref mirror)      0.17, 0.15   0.07, 0.06
+Everything outside          1.62         0.64
 amp_input (pair and mirror) 2.81         2.81
 =========================== ============ ============
 
-The figure outside amp_input reads 0.57 to 0.81 uVrms over the five CI
-corners, the highest at ff_hot.
+The figure outside amp_input reads 0.55 to 0.79 uVrms over the five CI
+corners, the highest at ff_hot, and 0.90 uVrms at fs, 1.62 V, 70 C with
+high passives, where the iref mirror's noise reaches the input through a
+CMRR of 43 dB; MN0 and MN5 are 8/8 um for that corner (section 22 of
+doc/failures.rst).
 
 When the sampling switch connects a plate at 0 V, vout dips and Cc
 carries the dip onto x, which is also the buffer's n-well. The channel
 bench prints the lowest x in that event (x_min_mv), and the project row
 buffer_well holds it above -300 mV, short of forward-biasing the well.
-It reads 162 mV at ff_hot.
+It reads 166 mV at ff_hot.
 
 3.6 Trim DAC
 ------------
 
-The DAC units are 1/8 um pfet_01v8 at 14.7 nA (vbt, 64 units in the
+The DAC units are 1/8 um pfet_01v8 at 15.2 nA (vbt, 64 units in the
 diode, `make op-point`). One step moves 2 Iu at out1, so the input-referred
 step is
 
-    LSB = 2 Iu / gm1 = 29.4 nA / 167 uS = 0.18 mV,
+    LSB = 2 Iu / gm1 = 30.4 nA / 167 uS = 0.18 mV,
 
 and the half-range is 31.5 LSB, about 5.5 mV. The residual after the
 bracketing search is LSB/2 plus DNL.
@@ -270,19 +286,19 @@ mismatch small, and the project row gain_spread holds its 3 sigma within
 =================
 
 The following figures are the channel at rest at tt on the schematic, from
-`make op-point`. Supply current is 175 uA, 0.316 mW.
+`make op-point`. Supply current is 176 uA, 0.317 mW.
 
 =========== ======= ======= ======= ======= ===================
 Device      Id (uA) gm (uS) VGS (V) VDS (V) Vdsat (V)
 =========== ======= ======= ======= ======= ===================
 MP1 (pair)  12.6    167     0.541   0.457   0.107
-MN1 unit    6.56    111     0.546   0.546   0.091
-M6 unit     11.4    172     0.684   0.597   0.114
-M7 unit     5.08    53.1    1.201   1.203   0.158
-MB unit     4.67    77.4    0.983   0.299   0.076
-MS unit     4.68    83.2    0.978   0.594   0.048
-MK unit     4.68    82.2    0.658   0.443   0.095
-MU unit     0.0147  0.24    0.966   0.862   0.072
+MN1 unit    6.58    111     0.546   0.546   0.091
+M6 unit     11.5    172     0.684   0.597   0.114
+M7 unit     5.09    53.2    1.201   1.202   0.158
+MB unit     4.69    77.6    0.983   0.299   0.076
+MS unit     4.69    83.3    0.978   0.594   0.048
+MK unit     4.68    82.3    0.659   0.443   0.095
+MU unit     0.0152  0.25    0.968   0.860   0.073
 =========== ======= ======= ======= ======= ===================
 
 Magnitudes are given for PMOS devices.
@@ -300,7 +316,7 @@ Quantity       0.25 um design autumn-preamp    Reason
 ============== ============== ================ ===========================================
 Supply         2.5 V          1.8 V (1.62 min) SKY130 core devices
 Input pair     2.5/0.5 um     200/4 um lvt     offset (A_VT), headroom at 1.62 V (R1)
-Lengths        0.5 um         0.5 to 20 um     set per role: flicker, matching, gain
+Lengths        0.5 um         0.5 to 10 um     set per role: flicker, matching, gain
 Cc / CL        0.2            0.44             Cc from UGB = gm1/(2 pi Cc), not the Miller rule
 Mirror         plain          degenerated lvt  flicker against the mirror doublet (R5)
 ============== ============== ================ ===========================================
@@ -318,7 +334,7 @@ doc/trim_dac.png from it. The following table gives the two cells from
 ========== =============== ========== ============== =====
 Cell       Size (um)       Area (um2) Wiring (fF)    LVS
 ========== =============== ========== ============== =====
-amp_input  155.7 x 73.4    11,449     868            match
+amp_input  158.7 x 80.5    12,817     882            match
 trim_dac   104.3 x 50.0    5,217      1,051          match
 ========== =============== ========== ============== =====
 
@@ -328,10 +344,17 @@ In amp_input the two pair devices are drawn as 20 fingers of 10/4 um
 each, in two rows of ABBA and BAAB order, so both share one centroid. A
 dummy finger on the tail closes each row end. The pair sits in one n-well
 tied to the tail by a tap ring, and that well's 0.40 pF to the substrate
-is part of the extracted tail node. The five tail units sit beside it in
-an n-well on vdd. The mirror row (dummy, MN1, MN2, MN2, MN1, dummy) and
-the degeneration resistors (dummy, RA0, RB0, RB1, RA1, dummy) sit below,
-inside one substrate tap ring. The internal nets tail, sa and sb are
+is part of the extracted tail node. A p+ substrate ring surrounds the
+well, strapped to the mirror's ring. The drain tracks run tail, dp1, dp2
+under the lower pair row and tail, dp2, dp1 under the upper one, so each
+drain sees the same neighbours, and tests/test_drain_symmetry.py holds
+every coupling of dp1 within 5% (or 0.1 fF) of dp2's mirrored one on the
+extracted netlist. The five tail units sit beside the pair in an n-well
+on vdd. The mirror row (dummy, MN1, MN2, MN2, MN1, dummy) and the
+degeneration resistors (dummy, RA0, RB0, RB1, RA1, dummy) sit below,
+inside one substrate tap ring, more than 8 um from the pair's drain
+tracks so that they shield neither. The four drains rise in metal 3 to
+labelled ports, and the internal nets tail, sa, sb, sa1 and sb1 are
 labelled, so benches can probe them in the extracted netlist.
 
 In trim_dac the 63 unit sources fill a 7 x 9 core, with the LSB unit at

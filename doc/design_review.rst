@@ -12,7 +12,7 @@ autumn-preamp design review
 The plan was reviewed before design work by reading and hand calculation.
 Each finding below gives the failing case, its severity, the fix and the
 run that covers it, with that run's result now. Results come from
-`signoff run signoff/preamp.toml` (section 4), with amp_input and
+`signoff run signoff/preamp.toml` (section 7), with amp_input and
 trim_dac extracted and the other cells schematic, except where another
 run is named.
 
@@ -35,7 +35,7 @@ run is named.
      - `make pair-op` before sizing; openloop tail_headroom_mv, dc_gain
        and ugb at every corner; the crossing run at ff, 1.62 V, 70 C
      - tail keeps 0.302 V of VSD at ss, 1.62 V, 0 C (gate at 0.65 V);
-       headroom 204 mV or more (project row tail_headroom); met at every
+       headroom 203 mV or more (project row tail_headroom); met at every
        crossing corner (doc/crossings.rst)
    * - R2
      - A load cascode used as the buffer reaches only 1.1 to 2.3 gm1 and
@@ -45,22 +45,22 @@ run is named.
        gm_cb = 2.3 gm1 at tt.
      - unity_loop, worst margin over every crossing; openloop ugb as the
        first crossing; fault miller_cc
-     - 64.8 deg worst (ff_cold), one crossing at every corner; the fault
-       reads 28.9 to 36.2 deg and is caught
+     - 64.8 deg worst (ff_hot), one crossing at every corner; the fault
+       reads 28.4 to 35.6 deg and is caught
    * - R3
      - A 48 nA unit and a sign-only search leave up to one step, and one
        seed in 20 misses 0.3 mV.
      - serious
      - Iu = 15 nA (LSB 0.18 mV), search ends with the bracketing compare.
      - trim bench over 20 seeds; tests/test_trim.py
-     - trimmed offset -0.064 to +0.077 mV; tests pass
+     - trimmed offset -0.066 to +0.087 mV; tests pass
    * - R4
      - With no access to the network's top, channel_loop finds no
        crossing.
      - serious
      - sense port at the top of the network, probe between vout and sense.
      - channel_loop at every corner
-     - 78.2 deg worst (ss_cold)
+     - 79.0 deg worst (ff_cold)
    * - R5
      - Mirror devices large enough for flicker put a doublet near the UGB
        and cost about 19 deg.
@@ -68,7 +68,7 @@ run is named.
      - Degenerated nfet_01v8_lvt mirror (12/2 um units over 10 kohm),
        in place of the plan's plain 16/8 um mirror.
      - unity_loop and noise at every corner
-     - 64.8 deg and 3.87 uVrms worst
+     - 64.8 deg and 3.70 uVrms worst
    * - R6
      - 1 GH alone with the input capacitance keeps the DC loop closed to
        about 320 Hz.
@@ -76,7 +76,7 @@ run is named.
      - 1 F from inn to AC ground, A0 read at 1 Hz, UGB as the first
        falling crossing.
      - openloop at every corner
-     - A0 76.2 dB worst (ff_hot)
+     - A0 76.7 dB worst (ff_hot)
    * - R7
      - A fixed 10 pF beside the switched 10 pF halves the charge-sharing
        step.
@@ -84,23 +84,24 @@ run is named.
      - The channel bench loads vout only with the transmission gate, the
        wire estimate and the sampling capacitor.
      - channel settling at every corner
-     - 1.53 us worst (ss_hot)
+     - 1.76 us worst (ss_hot)
    * - R8
      - The common mode follows vin, so the gain error has a 1/CMRR term.
      - minor
      - The model adds the signed common-mode term.
      - model gain_error_diff_pct
-     - 0.0003% at tt (run A); the term is +57 ppm of the 1031 ppm error
-       at tt and -6671 and +7609 ppm at the two fs corners at 70 C
+     - 0.00005% at tt (run A); the term is +52 ppm of the 929 ppm error
+       at tt and -7049 and +7598 ppm at the two fs corners at 70 C
        (doc/datasheet.rst, section 4.4)
    * - R9
      - The buffer's current crosses out1, so source-sink mismatch adds to
        the offset.
      - serious
-     - Source 80/16 um and sink 2 x 16/20 um units, five of each, and a
-       full-current replica for vbn.
+     - Source and sink of five units each, and a full-current replica
+       for vbn; since R25 each group is degenerated (doc/design.rst,
+       section 3.5).
      - trim bench offset_untrimmed sigma and trim_range
-     - sigma 0.58 mV, 3 sigma over half-range -0.33 to 0.29
+     - sigma 0.73 mV, 3 sigma over half-range -0.39 to 0.37
    * - S1
      - sense tied at the sampling capacitor's plate opens the loop when
        the SAR's switch opens. Run at tt with the channel bench so
@@ -112,7 +113,7 @@ run is named.
        there.
      - channel open_switch_shift_mv (project row sense_ahead_of_switch,
        at most 2 mV)
-     - 0.0005 mV worst
+     - 0.068 mV worst (ff_hot)
    * - S2
      - The plan did not say on which side of the transmission gate
        settling is read, so vout could settle while the plate had not.
@@ -121,7 +122,7 @@ run is named.
        gate is a low-VT pair (nfet_01v8_lvt 10/0.15 um, pfet_01v8_lvt
        20/0.35 um).
      - channel settling at every corner
-     - 1.53 us worst (ss_hot)
+     - 1.76 us worst (ss_hot)
 
 For S2, the slow PMOS of the failing case did not appear at this sizing.
 A standard-VT gate of 10/0.15 um devices, run once at ss_cold, settled the
@@ -156,8 +157,9 @@ that cover them now.
        the crossing runs (doc/failures.rst, notes 14 and 15).
      - openloop pair_headroom_mv at every corner; `make crossings`
      - 215 mV worst at the CI corners (ff_hot); at fs, 1.62 V, 70 C it
-       reads 94 mV with A0 70.2 dB and a UGB of 4.45 MHz; every binding
-       row met at the nine crossing corners
+       reads 93 mV with A0 70.5 dB and a UGB of 4.61 MHz; every row held
+       at the CI corners met at the nine crossing corners, except the
+       falling step's gain (doc/crossings.rst)
    * - R11
      - res_high_po at widths that the kit cannot draw (2 and 1 um).
      - serious
@@ -165,7 +167,7 @@ that cover them now.
        tests/test_netlists.py fails on any other width.
      - tests/test_netlists.py; LVS of amp_input; the 20-seed trim run
      - tests pass; LVS matches (15 devices); trimmed offset within
-       0.077 mV
+       0.087 mV
    * - R12
      - The feedback network's mismatch spread the gain with a sigma of
        0.038 over 20 seeds.
@@ -173,7 +175,7 @@ that cover them now.
      - 2.85/174 um units of 20 kohm; project row gain_spread.
      - trim bench channel_gain over 20 samples, 3 sigma within 9.9 to
        10.1
-     - 9.958 to 10.018 (3 sigma about the mean)
+     - 9.951 to 10.015 (3 sigma about the mean)
    * - R13
      - A plate at 0 V pulled x to -0.42 V at ff_hot, forward-biasing the
        buffer's n-well.
@@ -184,8 +186,9 @@ that cover them now.
        -23 mV (vout fell to about 0.1 V), so the -0.42 V of the case was
        not reproduced with this bench's switch and drive.
      - channel x_min_mv at every corner and crossing
-     - -27 mV worst at the CI corners (ff_hot), -41 mV at the crossings
-       (fs, 1.98 V, 70 C)
+     - 166 mV worst at the CI corners (ff_hot) and 92 mV at the
+       crossings (fs, 1.62 V, 70 C), since the degenerated buffer bias
+       (R25)
    * - R14
      - doc/design.rst quoted figures that no run printed.
      - minor
@@ -258,9 +261,9 @@ table gives the findings.
        fs and 70 C.
      - trim bench with 20 seeds at fs, 70 C; the model bench at the same
        corners; `make crossings`
-     - 9.872 to 9.920 (1.98 V, low passives) and 9.999 to 10.061
+     - 9.865 to 9.923 (1.98 V, low passives) and 9.985 to 10.071
        (1.62 V, high passives) over 20 seeds; the model's common-mode
-       term is +7609 and -6671 ppm there; doc/datasheet.rst, section 4.3
+       term is +7598 and -7049 ppm there; doc/datasheet.rst, section 4.3
    * - D2
      - At fs with high passives the offset at code 32 moves by 0.50 mV
        (1.62 V) and 0.59 mV (1.98 V) from 27 to 70 C, so a part trimmed
@@ -271,10 +274,12 @@ table gives the findings.
        the operating temperature.
      - an offset probe at 0, 27 and 70 C at the fs, sf, tt and ss_hot
        corners; the transfer sweep of plots/plots.toml at fs, high
-       passives, 27 and 70 C
-     - 0.50 mV (1.62 V) and 0.59 mV (1.98 V) at code 32, 0.086 mV at
-       tt; doc/datasheet.rst, sections 4.3 and 8.3, which also give the
-       trim step's rise with temperature (+10% at 70 C at tt)
+       passives, 27 and 70 C; `make trim-drift` at tt and fs
+     - the nominal fs part, trimmed at 27 C and 1.62 V, reads -0.445 mV
+       at 70 C; the 20 tt seeds stay within 0.186 mV (`make trim-drift`,
+       doc/records.rst section 3); doc/datasheet.rst, sections 4.3 and
+       8.3, which also give the trim step's rise with temperature (+9% at
+       70 C at tt)
    * - D3
      - doc/design.rst, the R5 row and the README still described the
        earlier 8/2 um mirror over 15.2 kohm and its figures, and the
@@ -297,7 +302,209 @@ power (0.316 mW at tt); power-up and settling at 20 corners (1.62 us
 worst); and node x with the plate at 0 V (-50 mV worst). It did not run
 a full sign-off, the faults, the model row or a plate at vdd.
 
-4 Checks found sound
+4 Review of the landed specification
+====================================
+
+The landed specification, with every row met, was reviewed against its
+model, its faults and its records. The following table gives each
+finding with the fix made and the run that covers it now. Results come
+from `signoff run signoff/preamp.toml` on this revision (amp_input and
+trim_dac extracted) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R17
+     - The model read A0 and the common-mode gain from the whole
+       amplifier, so its closed-loop formula restated that linear
+       circuit and the comparison could not fail.
+     - serious
+     - A0 and Acm are built from the blocks' Norton figures, each block
+       run alone at the channel's operating point: amp_input's
+       transconductances and conductance at out1, the buffer and sink
+       at out1, trim_b, M6's transconductance, M6 with M7 and the
+       network at vout. The whole amplifier's A0 is printed beside the
+       model's.
+     - the model bench at every CI corner (`signoff sim
+       signoff/preamp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`)
+     - difference 0.00005% at tt and 0.0003% or less at every CI corner;
+       model and amplifier A0 within 0.001%; the first block-built model,
+       with amp_input off its channel current, read 6.06% (doc/failures.rst,
+       note 19)
+   * - R18
+     - With M7 at minimum length the output railed, and the fault was
+       caught by missing figures, not by the 66 dB bar.
+     - serious
+     - The fault m6_min_length puts M6 at the kit's minimum length. The
+       bias holds, every figure is printed, and the second stage's gain
+       falls.
+     - the fault in `signoff run`; the model and openloop benches on a
+       patched copy
+     - caught by spec:dc_gain at 60.8 dB (ff_hot), three of five corners
+       below 66 dB; A0 65.6 dB at tt and 60.8 dB at ff_hot from both the
+       openloop bench and the model, against 81.1 and 76.7 dB without it
+   * - R19
+     - The noise bench ran at code 32 only, where the noise of vbt
+       cancels between the DAC's outputs.
+     - minor
+     - input_noise_uvrms is the worst of codes 0, 32 and 63, and each
+       code's figure is printed.
+     - noise at every corner
+     - 3.70 uVrms worst (ff_hot, code 0); 3.02, 2.88 and 3.01 uVrms at
+       codes 0, 32 and 63 at tt
+   * - R20
+     - Settling and gain were shown for a rising step only.
+     - minor
+     - The channel bench also steps the input 50 mV below ref, with its
+       own sampling window and the plate precharged to vdd, and prints
+       gain and settling for both signs. `make output-range` gives the
+       linear output range.
+     - channel at every corner; `make output-range`
+     - gain 9.987 rising and 9.963 falling at tt; settling 1.76 us worst
+       (rising, ss_hot) and 0.79 us (falling, ff_hot); the falling step
+       ends below the linear range (doc/failures.rst, note 23)
+   * - R21
+     - Every bench had iref from time zero.
+     - minor
+     - The channel bench brings iref up 10 us after the supply and
+       measures power-up from the later of the two.
+     - channel at every corner
+     - power-up 9.7 to 10.6 us after iref
+   * - R22
+     - The pair's drain tracks ran in the same order in both rows, and
+       the pair's well had no substrate ring of its own.
+     - minor
+     - amp_input brings dp1, dp2, dm1 and dm2 out apart, the drain tracks
+       swap order between the rows, and a p+ ring surrounds the pair's
+       well.
+     - tests/test_drain_symmetry.py on the extracted netlist; DRC and
+       LVS in `signoff run signoff/core.toml`
+     - every coupling of dp1 matches dp2's counterpart within 5% or
+       0.1 fF (tail 50.224 against 50.223 fF); the static channel's
+       figures at tt moved by 0.1% or less with the redrawn cell
+   * - R23
+     - No record gave the drift of trimmed parts.
+     - minor
+     - `make trim-drift` trims the 20 seeds at tt, 27 C and 1.8 V and
+       reads them with the code held at 0 and 70 C and 1.62 and 1.98 V,
+       then the nominal part at fs with high passives.
+     - `make trim-drift`, doc/records.rst section 3
+     - no part of the 20 beyond 0.3 mV (worst -0.186 mV at 70 C); the
+       nominal fs part reads -0.445 mV at 70 C, a listed failure that
+       sets the chopped variant's drift budget
+   * - R25
+     - The groups outside the pair and mirror gave 1.59 uVrms at tt,
+       most of it flicker noise of the buffer's source and sink and their
+       bias replicas.
+     - serious
+     - The buffer's source, sink and their replicas are degenerated with
+       res_high_po_2p85 units and resized, and the iref mirror is longer
+       (doc/failures.rst, notes 21 and 22). The noise bench prints the
+       split, and the project row noise_outside_input holds the part
+       outside amp_input at 1.2 uVrms.
+     - noise at every corner; the review of section 5
+     - 0.64 uVrms at tt and 0.79 uVrms worst (ff_hot) outside amp_input,
+       2.81 uVrms from amp_input at tt; 0.90 uVrms at fs, 1.62 V, 70 C,
+       high passives
+
+5 Review of the degenerated buffer bias
+=======================================
+
+The degeneration of the buffer's source and sink and of their replicas
+(R25) changes the topology of amp_output and bias_mirror, so it was
+reviewed before it landed. One reviewer with the specification, the plan
+and the change tried to break it at the worst corner for each case, on
+the schematic cells with amp_input and trim_dac extracted: headroom,
+phase margin at 10 and 30 pF, node x with the plate at 0 V and vdd, the
+source against sink match over 20 seeds, drift from 27 to 70 C, power-up
+with a late iref, the noise split at every code end, the trim step and
+the supply rejection at 50 Hz, over the CI corners and the crossing
+corners. It found no serious fault. The following table gives its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - B1
+     - The row on the noise outside amp_input is read at code 32. At
+       codes 0 and 63 the noise of vbt no longer cancels, and the same
+       figure reads 1.25 and 1.23 uVrms at ff_hot (1.32 uVrms at fs,
+       1.62 V, 70 C), of which MN8 gives 0.86 uVrms.
+     - minor
+     - None in the circuit now. The row stands for the floor of a
+       trimmed part, which sits near midscale (codes 23 to 39 over the 20
+       seeds), and at codes 16 and 47 the figure is about 0.92 uVrms at
+       ff_hot. A larger MN8 (3.6/16 um, its width retuned for 15 nA a
+       unit) takes code 0 at ff_hot to 1.03 uVrms and is left to the
+       chopped variant's noise budget. The locked noise row already takes
+       the worst code.
+     - noise at every corner; doc/design.rst section 3.5
+     - 0.79 uVrms worst at code 32 (ff_hot); the code ends are stated in
+       doc/design.rst
+   * - B2
+     - The 0.2 V across RN raises vbn, so the replica buffer MP7 leaves
+       saturation at every 70 C corner (60 mV short at ss_hot and ff_hot,
+       110 mV at fs, 1.62 V), and MS runs 0.047% above MP6 at fs, 70 C,
+       about 0.07 mV at the input.
+     - minor
+     - None in the circuit. The term is smaller than before the change
+       (0.135%) and is counted in the buffer's drift budget.
+     - the drift record at tt and fs (`make trim-drift`)
+     - stated in doc/design.rst section 3.5
+   * - B3
+     - MK sees 0.44 V of VDS against 0.66 V on MN6, so the sink copies its
+       replica 0.12 to 0.13% low at every corner, 0.18 mV at the input at
+       tt. It moves by +0.050 mV from 27 to 70 C at tt and +0.076 mV at
+       fs, 1.62 V, high passives (+0.059 and +0.194 mV before the
+       change), each at or above the 0.05 mV drift target of R24.
+     - minor
+     - None in the static channel, whose trim removes the term at 27 C.
+       For the chopped variant the vbn diode's drain can be held at
+       out1's level (a level device whose drain sits at VGS6).
+     - the drift record at tt and fs
+     - R24 stays open for the chopped variant; `make trim-drift` reads
+       every tt seed within 0.186 mV and the nominal fs part at
+       -0.445 mV at 70 C (doc/records.rst, section 3)
+   * - B4
+     - doc/design.rst quoted noise and DAC figures from before the longer
+       iref mirror.
+     - minor
+     - Sections 3.5, 3.6 and 4 were brought to this revision's runs.
+     - `make op-point`; the noise bench
+     - fixed
+
+The reviewer found sound, with these figures from its runs: MS keeps at
+least 290 mV of VSD above saturation (sf, 1.62 V, 0 C) and MK at least
+262 mV (sf, 1.98 V, 70 C) over 14 corners; gm R of the source is 3.95,
+as computed by hand; gm_cb is 2.10 to 2.74 times gm1; the unity-gain
+margin at 10 pF is 64.75 deg at worst over the CI corners (ff_hot, one
+crossing) and 64.35 deg over the crossing corners (fs, 1.98 V, 70 C), and
+the gain-of-10 margin 78.95 deg or more; the lowest x with the plate at
+0 V is 92.5 mV, and x peaks at 1.28 V with the plate at vdd; the source
+against sink sigma over 20 seeds is 0.112% (0.146% before), against the
+0.3% budget; power-up takes 9.54 to 10.62 us after iref; the supply
+rejection at 50 Hz rises by 3 to 7 dB at every corner run (84.3 dB at
+tt, 72.3 dB at fs, 1.62 V, 70 C), because the replica cancels the supply
+path through RS and RP; power is 0.317 mW at tt. With 30 pF, outside
+the specification, the unity-gain margin is 55.6 deg at worst against
+58.6 deg before. The reviewer did not run the full sign-off, the faults,
+mismatch at other corners or anything of the chopped variant.
+
+6 Checks found sound
 ====================
 
 The review found no fault in the fb pole, the power, the DAC headroom, the
@@ -306,14 +513,16 @@ power-up, settling at a 4 MHz UGB and the closed-loop gain. The channel
 bench starts from a supply ramp and settles without a stuck state at every
 corner.
 
-5 Run
+7 Run
 =====
 
-The results above come from one `signoff run signoff/preamp.toml` at the
-five corners of the limits file and 20 mismatch seeds at tt, with
-amp_input and trim_dac extracted from their layouts, and one `make
-crossings` run, both on the cells of this revision. The R16 comparison
-built the five netlists from the sheets of the previous revision and of
-this one, compared them as files and as sorted lines, and ran netgen on
-each pair; `signoff run signoff/core.toml` then ran DRC and LVS on the
-drawn cells against the new sheets.
+The results of sections 1 to 3 come from one `signoff run
+signoff/preamp.toml` at the five corners of the limits file and 20
+mismatch seeds at tt, with amp_input and trim_dac extracted from their
+layouts, and one `make crossings` run, both on the cells of the revision
+they name. The R16 comparison built the five netlists from the sheets of
+the previous revision and of this one, compared them as files and as
+sorted lines, and ran netgen on each pair; `signoff run
+signoff/core.toml` then ran DRC and LVS on the drawn cells against the
+new sheets. The results of sections 4 and 5 come from the runs that
+their tables name, on this revision.

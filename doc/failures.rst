@@ -315,3 +315,73 @@ Fix: the mirror block starts more than 8 um below the drain tracks, and
 its track order was chosen from eight tried for the closest match. Every
 coupling of dp1 and dp2 now matches its counterpart within 5% or 0.1 fF,
 which tests/test_drain_symmetry.py holds.
+
+21 Sink degeneration on the long stack
+======================================
+
+Seen: with res_high_po degeneration put under the earlier 16/20 um sink
+stack and vbn diode, vbn rose to 0.95 to 1.0 V, the buffer replica MP7
+left saturation, MK kept only 0.20 V above its saturation voltage at
+ff_hot, and the unity-gain phase margin fell to 63.7 deg at ff_hot
+(unity_loop). Two other trials, a 160/8 um source with a 64/10 um sink
+and a 320/4 um source with the same sink, gave 63.5 deg at ff_cold and
+63.9 deg at ff_hot.
+
+Cause: the long, narrow stack needed a VGS of about 0.76 V, and the
+0.2 V across the degeneration came on top of it. The wider sinks loaded
+out1 and x with more capacitance, which moved the buffer's pole down.
+
+Fix: 48/10 um stack units (VGS about 0.66 V) under 8.6 kohm, and a
+640/2 um source in weak inversion under 9.5 kohm. The worst unity-gain
+margin is 64.8 deg at ff_hot (`signoff run signoff/preamp.toml`).
+
+22 Bias mirror noise at the fs corner
+=====================================
+
+Seen: with the buffer bias degenerated, the noise outside amp_input read
+1.223 uVrms at fs, 1.62 V, 70 C, high passives (`signoff sim
+crossings/crossings.toml noise --corner fs_1v62_hot_high`), against the
+project row's 1.2 uVrms, while every CI corner read 0.81 uVrms or less.
+
+Cause: the iref mirror MN0 and MN5 (4/4 um) gave 0.71 and 0.65 uVrms.
+Their noise moves vbp and with it the tail current, which reaches the
+input through the common-mode gain, and the CMRR is only about 44 dB at
+that corner.
+
+Fix: MN0 and MN5 at 8/8 um, and the DAC bias MN8 at 1.8/8 um to keep its
+ratio. The same corner reads 0.900 uVrms and tt 0.639 uVrms. The trim
+step rose from 0.175 to 0.181 mV.
+
+23 Falling step below the linear output range
+=============================================
+
+Seen: the channel bench's falling step (input 50 mV below ref, vout at
+0.1 V) reads a closed-loop gain of 9.892 at ff_hot and 9.963 at tt,
+against 9.974 and 9.987 for the rising step (`signoff run
+signoff/preamp.toml`), and 9.582 at fs, 1.98 V, 70 C with low passives
+(`make crossings`).
+
+Cause: the output stage's linear range ends at 0.14 V at tt and 0.18 V at
+ff_hot (`make output-range`), where M6 enters triode, so the last part
+of a 0.5 V swing below ref is compressed.
+
+Fix: none in the circuit. An NMOS common-source output carrying 90 uA
+needs about 0.1 V of VDS to stay saturated, so a wider M6 would move the
+end by little, and it would also move VGS6 off the mirror's balance. The
+gain row is held at tt, where both signs are met. The datasheet gives
+the linear output range as an operating condition, 0.42 V below ref at
+the worst sign-off corner.
+
+24 Output still moving after a late bias current
+================================================
+
+Seen: with iref brought up 10 us after the supply, the channel bench's
+rest window from 30 to 39 us caught vout still moving, because the
+output settled about 15.6 us after iref arrived on the revision before
+the buffer's degeneration.
+
+Cause: the rest window was placed for a bias present from time zero.
+
+Fix: the rising step moved from 40 to 50 us, so its rest window starts
+after power-up at every corner. Power-up now ends 9.7 to 10.6 us after
+iref arrives.

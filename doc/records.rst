@@ -22,22 +22,22 @@ on this revision.
 ================================== ============ ==============================
 Figure                             Value        Source
 ================================== ============ ==============================
-Untrimmed offset mean              -0.253 mV    model, sum of nominal sources
-Untrimmed offset sigma             0.696 mV     model, replica mismatch runs
-DAC step, input-referred           0.175 mV     model, DAC block run and gm1
-DAC unit current sigma             3.72 %       model, 64 replica units
+Untrimmed offset mean              -0.154 mV    model, sum of nominal sources
+Untrimmed offset sigma             0.669 mV     model, replica mismatch runs
+DAC step, input-referred           0.181 mV     model, DAC block run and gm1
+DAC unit current sigma             2.93 %       model, 64 replica units
 Parts drawn                        10,000       model
 Parts outside the trim range       0            model
 Parts within 0.3 mV after trim     10,000       model
 Yield within 0.3 mV                100 %        model
-Trimmed offset, lowest             -0.154 mV    model
-Trimmed offset, highest            0.144 mV     model
+Trimmed offset, lowest             -0.143 mV    model
+Trimmed offset, highest            0.136 mV     model
 ================================== ============ ==============================
 
 No part failed. The largest residual is LSB/2 plus the DNL of that part's
-DAC at its code, about 0.88 LSB, which leaves 0.15 mV of margin to the
-row. The 10,000 parts drawn have a mean of -0.244 mV and a sigma of
-0.699 mV. The histogram before and after trim is doc/offset_histogram.png,
+DAC at its code, about 0.79 LSB, which leaves 0.16 mV of margin to the
+row. The 10,000 parts drawn have a mean of -0.145 mV and a sigma of
+0.672 mV. The histogram before and after trim is doc/offset_histogram.png,
 made by `make plots` from its own model run (10,000 parts, seed 1) and its
 own 200-seed trim run on transistors.
 
@@ -47,8 +47,7 @@ own 200-seed trim run on transistors.
 `make mismatch-200` runs the trim bench at tt over 200 mismatch seeds (the
 production search on preamp_channel, one ngspice process a seed), with
 amp_input and trim_dac extracted and the other cells schematic. It took
-4 min 26 s on five cores, beside two single-core runs, and gave the same
-figures to the last digit as an earlier run on netlists of the same circuit.
+6 min 9 s on four cores, beside two other single-core runs.
 
 The following table gives the result beside the model's prediction.
 
@@ -56,20 +55,20 @@ The following table gives the result beside the model's prediction.
 Figure                             200 seeds        Model
 ================================== ================ ==============
 Seeds that failed to run or trim   0                (0 of 10,000)
-Untrimmed offset mean              -0.245 mV        -0.253 mV
-Untrimmed offset sigma             0.642 mV         0.696 mV
-Trimmed offset, lowest             -0.091 mV        -0.154 mV
-Trimmed offset, highest            0.118 mV         0.144 mV
+Untrimmed offset mean              -0.138 mV        -0.154 mV
+Untrimmed offset sigma             0.632 mV         0.669 mV
+Trimmed offset, lowest             -0.120 mV        -0.143 mV
+Trimmed offset, highest            0.101 mV         0.136 mV
 Seeds outside 0.3 mV after trim    0                0
-Untrimmed over half-range, 3 sigma 0.393
-Closed-loop gain, 3 sigma          9.960 to 10.013
+Untrimmed over half-range, 3 sigma 0.355
+Closed-loop gain, 3 sigma          9.956 to 10.015
 ================================== ================ ==============
 
 Every seed trims within 0.3 mV, with 0.18 mV of margin. The model's
-untrimmed sigma is 8% above the transistors', inside the sampling error
-of a 64-replica sigma (about 9%). The model's step of 0.175 mV equals the
-transistors' mean step of 0.175 mV (sigma 0.004 mV), taken from each
-seed's untrimmed offset over its offset_to_range, for the 167 seeds whose
+untrimmed sigma is 6% above the transistors', inside the sampling error
+of a 64-replica sigma (about 9%). The model's step of 0.181 mV equals the
+transistors' mean step of 0.182 mV (sigma 0.002 mV), taken from each
+seed's untrimmed offset over its offset_to_range, for the 171 seeds whose
 offset_to_range is above 0.02 in magnitude.
 
 3 Trimmed offset over temperature and supply
@@ -93,11 +92,9 @@ part. Each part's untrimmed offset is read again in a fresh process at
 and the value that the trim bench itself prints for that seed, within
 0.001 mV. In the run below both differences were 0.000000 mV.
 
-The figures are from `make trim-drift` on the circuit of commit 43a86ab,
-with amp_input and trim_dac extracted and the other cells schematic. The
-run took 5 min 23 s on two cores. The buffer bias is being reworked, so
-these figures will be replaced, and the target prints its tables ready
-to be pasted here.
+The figures are from `make trim-drift JOBS=3` on this revision, with
+amp_input and trim_dac extracted and the other cells schematic. The
+target prints its tables as they stand here.
 
 The following table gives the 20 parts, worst first, as input offsets in
 mV with the code held from the trim at 27 C and 1.8 V. Worst is the
@@ -107,34 +104,34 @@ largest offset in magnitude over the trim condition and the four others.
 Part Code Untrimmed  Untrimmed  Trimmed 0 C    70 C   1.62 V 1.98 V Worst
           (trim run) (read run)
 ==== ==== ========== ========== ======= ====== ====== ====== ====== ======
-10   36   +0.770     +0.770     -0.060  +0.001 -0.193 -0.034 -0.084 -0.193
-9    34   +0.389     +0.389     -0.061  +0.004 -0.192 -0.041 -0.079 -0.192
-5    33   +0.183     +0.183     -0.059  -0.019 -0.162 -0.037 -0.078 -0.162
-19   37   +1.007     +1.007     +0.077  +0.157 -0.083 +0.100 +0.056 +0.157
-18   31   -0.117     -0.117     -0.045  -0.015 -0.132 -0.027 -0.060 -0.132
-15   32   +0.045     +0.045     -0.030  -0.001 -0.126 -0.007 -0.049 -0.126
-7    32   +0.046     +0.046     -0.064  -0.059 -0.119 -0.035 -0.088 -0.119
-16   28   -0.687     -0.687     -0.054  -0.057 -0.086 -0.041 -0.065 -0.086
-4    24   -1.315     -1.315     +0.057  +0.016 +0.078 +0.072 +0.047 +0.078
-1    32   +0.113     +0.113     +0.012  +0.044 -0.074 +0.033 -0.006 -0.074
-12   32   +0.092     +0.092     +0.012  +0.037 -0.074 +0.035 -0.008 -0.074
-14   32   +0.110     +0.110     +0.006  +0.027 -0.073 +0.029 -0.013 -0.073
-8    32   +0.070     +0.070     -0.004  +0.005 -0.063 +0.021 -0.026 -0.063
-6    33   +0.292     +0.292     +0.027  +0.052 -0.051 +0.051 +0.006 +0.052
-11   31   -0.087     -0.087     +0.011  +0.024 -0.047 +0.033 -0.008 -0.047
-13   29   -0.384     -0.384     +0.019  +0.006 -0.010 +0.040 +0.001 +0.040
-17   25   -1.133     -1.133     +0.022  -0.010 +0.037 +0.036 +0.010 +0.037
-20   27   -0.751     -0.751     +0.011  -0.021 +0.004 +0.029 -0.003 +0.029
-3    28   -0.602     -0.602     +0.015  +0.014 -0.022 +0.028 +0.004 +0.028
-2    29   -0.424     -0.424     +0.005  -0.023 +0.000 +0.027 -0.014 +0.027
+13   35   +0.543     +0.543     -0.066  -0.001 -0.186 -0.052 -0.078 -0.186
+5    37   +0.960     +0.960     -0.018  +0.069 -0.167 -0.005 -0.031 -0.167
+6    35   +0.613     +0.613     -0.048  +0.011 -0.160 -0.032 -0.063 -0.160
+8    23   -1.428     -1.428     +0.087  +0.036 +0.136 +0.092 +0.084 +0.136
+3    35   +0.683     +0.683     +0.057  +0.131 -0.071 +0.070 +0.046 +0.131
+15   32   +0.038     +0.038     -0.035  +0.011 -0.124 -0.025 -0.044 -0.124
+10   34   +0.423     +0.423     -0.026  +0.021 -0.121 -0.013 -0.038 -0.121
+11   39   +1.355     +1.355     +0.014  +0.084 -0.114 +0.032 -0.003 -0.114
+1    33   +0.328     +0.328     +0.059  +0.110 -0.039 +0.072 +0.048 +0.110
+16   24   -1.308     -1.308     +0.032  -0.032 +0.094 +0.041 +0.025 +0.094
+9    33   +0.311     +0.311     +0.051  +0.090 -0.031 +0.063 +0.039 +0.090
+12   33   +0.341     +0.341     +0.047  +0.082 -0.036 +0.062 +0.034 +0.082
+17   28   -0.625     -0.625     -0.061  -0.076 -0.070 -0.050 -0.071 -0.076
+14   30   -0.181     -0.181     +0.060  +0.074 +0.011 +0.071 +0.049 +0.074
+20   30   -0.235     -0.235     +0.032  +0.056 -0.025 +0.040 +0.025 +0.056
+7    29   -0.477     -0.477     -0.033  -0.049 -0.035 -0.023 -0.042 -0.049
+4    29   -0.443     -0.443     +0.035  +0.041 -0.001 +0.046 +0.027 +0.046
+18   29   -0.438     -0.438     +0.019  +0.017 -0.007 +0.029 +0.010 +0.029
+19   30   -0.294     -0.294     +0.016  +0.025 -0.025 +0.027 +0.006 +0.027
+2    27   -0.853     -0.853     -0.012  -0.023 -0.022 -0.001 -0.021 -0.023
 ==== ==== ========== ========== ======= ====== ====== ====== ====== ======
 
-No part goes beyond 0.3 mV. The worst is seed 10, at -0.193 mV at 70 C,
-which leaves 0.107 mV of margin. From its trimmed value a part moves by
--0.160 to +0.020 mV at 70 C, by -0.042 to +0.080 mV at 0 C, by +0.013
-to +0.028 mV at 1.62 V and by -0.024 to -0.011 mV at 1.98 V. Eighteen
-of the 20 parts move down at 70 C, where the nominal part's own shift
-and the larger trim step add for parts trimmed above midscale.
+No part goes beyond 0.3 mV. The worst is seed 13, at -0.186 mV at 70 C,
+which leaves 0.114 mV of margin. From its trimmed value a part moves by
+-0.149 to +0.062 mV at 70 C, by -0.064 to +0.087 mV at 0 C, by +0.005
+to +0.018 mV at 1.62 V and by -0.017 to -0.003 mV at 1.98 V. Parts
+trimmed above midscale move down at 70 C, where the nominal part's own
+shift and the larger trim step add.
 
 The nominal part (no mismatch) was run the same way at the fs corner
 with high passives, trimmed at 27 C and 1.62 V and read at 0 C and 70 C
@@ -145,13 +142,11 @@ chopped variant. The following table gives the result of the same run.
 Part            Code Untrimmed  Untrimmed  Trimmed 0 C    70 C   1.98 V Worst
                      (trim run) (read run)
 =============== ==== ========== ========== ======= ====== ====== ====== ======
-fs_1v62_27_high 29   -0.464     -0.464     -0.027  +0.039 -0.473 -0.101 -0.473
+fs_1v62_27_high 30   -0.365     -0.365     -0.085  -0.005 -0.445 -0.130 -0.445
 =============== ==== ========== ========== ======= ====== ====== ====== ======
 
-The nominal part fails at 70 C. Its trimmed offset of -0.027 mV moves to
--0.473 mV, 0.173 mV beyond the row, while it moves by +0.066 mV at 0 C
-and by -0.074 mV at 1.98 V. The untrimmed offset moves from -0.464 mV
-at 27 C to -0.959 mV at 70 C, so the drift is the channel's own offset
-at that corner and not the trim step, which changes the held correction
-by about 0.05 mV. The trimmed row is held at 27 C alone, so sign-off is
-not affected.
+The nominal part fails at 70 C. Its trimmed offset of -0.085 mV moves to
+-0.445 mV, 0.145 mV beyond the row, while it moves by +0.080 mV at 0 C
+and by -0.045 mV at 1.98 V. The trimmed row is held at 27 C alone, so
+sign-off is not affected, and the datasheet gives the drift (section
+4.3).

@@ -53,24 +53,31 @@ cells of the channel are still schematic.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | at least 66 dB | 76.2 dB | ff_hot | extracted core | met |
-| Unity-gain bandwidth | at least 4 MHz | 5.17 MHz | ss_hot | extracted core | met |
-| Phase margin, unity gain, 10 pF | at least 60 deg | 64.8 deg | ff_cold | extracted core | met |
-| Phase margin, gain of 10, 10 pF | at least 60 deg | 78.2 deg | ss_cold | extracted core | met |
-| Input noise, 0.5 to 150 Hz | at most 6 uVrms | 3.87 uVrms | ff_hot | extracted core | met |
-| Supply power | at most 0.4 mW | 0.316 mW | tt | extracted core | met |
-| Closed-loop gain | 9.9 to 10.1 | 9.986 | tt | extracted core | met |
-| Settling to 1 mV on the 10 pF plate | at most 5 us | 1.53 us | ss_hot | extracted core | met |
-| Offset after trim, 20 seeds | within 0.3 mV | 0.077 mV | tt | extracted core | met |
-| Offset before trim, sigma of 20 seeds | reported | 0.58 mV | tt | extracted core | reported |
-| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.33 | tt | extracted core | met |
-| CMRR at DC (stretch) | at least 80 dB | 84.9 dB | tt | extracted core | met |
-| Model gain error against the transistors | within 10% | 0.0003% | tt | model against extracted core | met |
-| Tail headroom above Vdsat (project row) | at least 50 mV | 204 mV | ss_cold | extracted core | met |
+| Open-loop DC gain | at least 66 dB | 76.7 dB | ff_hot | extracted core | met |
+| Unity-gain bandwidth | at least 4 MHz | 5.49 MHz | ss_hot | extracted core | met |
+| Phase margin, unity gain, 10 pF | at least 60 deg | 64.8 deg | ff_hot | extracted core | met |
+| Phase margin, gain of 10, 10 pF | at least 60 deg | 79.0 deg | ff_cold | extracted core | met |
+| Input noise, 0.5 to 150 Hz, worst of codes 0, 32, 63 | at most 6 uVrms | 3.70 uVrms | ff_hot | extracted core | met |
+| Supply power | at most 0.4 mW | 0.317 mW | tt | extracted core | met |
+| Closed-loop gain, rising and falling step | 9.9 to 10.1 | 9.963 | tt | extracted core | met |
+| Settling to 1 mV on the 10 pF plate, both signs | at most 5 us | 1.76 us | ss_hot | extracted core | met |
+| Offset after trim, 20 seeds | within 0.3 mV | 0.087 mV | tt | extracted core | met |
+| Offset before trim, sigma of 20 seeds | reported | 0.73 mV | tt | extracted core | reported |
+| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.39 | tt | extracted core | met |
+| CMRR at DC (stretch) | at least 80 dB | 85.7 dB | tt | extracted core | met |
+| Model gain error against the transistors | within 10% | 0.00005% | tt | model against extracted core | met |
+| Tail headroom above Vdsat (project row) | at least 50 mV | 203 mV | ss_cold | extracted core | met |
 | Pair headroom above Vdsat (project row) | at least 80 mV | 215 mV | ff_hot | extracted core | met |
-| Gain over 20 seeds, 3 sigma (project row) | 9.9 to 10.1 | 9.958 | tt | extracted core | met |
-| Lowest buffer node, plate at 0 V (project row) | at least -300 mV | -27 mV | ff_hot | extracted core | met |
-| vout shift while the switch is open (project row) | at most 2 mV | 0.0005 mV | tt | extracted core | met |
+| Gain over 20 seeds, 3 sigma (project row) | 9.9 to 10.1 | 9.951 | tt | extracted core | met |
+| Lowest buffer node, plate at 0 V (project row) | at least -300 mV | 166 mV | ff_hot | extracted core | met |
+| Noise outside amp_input, code 32 (project row) | at most 1.2 uVrms | 0.79 uVrms | ff_hot | extracted core | met |
+| vout shift while the switch is open (project row) | at most 2 mV | 0.068 mV | ff_hot | extracted core | met |
+
+The model is built from block runs (amp_input, amp_output, trim_dac and
+the network, each alone at the channel's operating point) and agrees
+with the transistors within 0.0003% at every sign-off corner. The
+planted faults miller_cc (phase margin 28.4 deg at ff_cold) and
+m6_min_length (DC gain 60.8 dB at ff_hot) are caught in the same run.
 
 The drawn cells are signed off on their own by `signoff run
 signoff/core.toml`: zero DRC errors in the kit's KLayout deck and Magic's
@@ -82,10 +89,15 @@ tt, ss_cold and ff_hot.
 | amp_input | First-stage transconductance | at least 110 uS | 147 uS | ff_hot | met |
 | trim_dac | DNL over 20 seeds | at most 1 LSB | 0.48 LSB | tt | met |
 
-The channel also holds every binding row at the nine crossing corners
-that CI leaves out (doc/crossings.rst, from `make crossings`). The long
-records run outside CI are in doc/records.rst: 10,000 modelled parts and
-200 mismatch seeds on transistors, every one trimmed within 0.3 mV. Parts
+The channel also holds every row at the nine crossing corners that CI
+leaves out (doc/crossings.rst, from `make crossings`), except the
+closed-loop gain of the falling step, which the specification holds at
+tt alone: at three of those corners vout at 0.1 V is below the linear
+output range, and the gain reads down to 9.582. The long records run
+outside CI are in doc/records.rst: 10,000 modelled parts and 200
+mismatch seeds on transistors, every one trimmed within 0.3 mV, and the
+20 trimmed seeds read at 0 and 70 C and at 1.62 and 1.98 V, every one
+within 0.3 mV. Parts
 of the specification still open, if any, are listed with their reasons in
 signoff/pending, which CI prints.
 
@@ -110,8 +122,11 @@ layouts into build/layout. `make sim` runs one bench at one corner with
 the unit tests and `signoff run` on every configuration in signoff/, then
 prints signoff's results tables and signoff/pending. `make crossings`
 runs the shortest benches at the crossing corners, outside CI. `make
-trim-yield` trims 10,000 parts drawn from the model, and `make
-mismatch-200` runs the trim bench over 200 seeds. `make plots` runs the
+trim-yield` trims 10,000 parts drawn from the model, `make
+mismatch-200` runs the trim bench over 200 seeds, and `make trim-drift`
+reads the 20 trimmed seeds at 0 and 70 C and at 1.62 and 1.98 V. `make
+output-range` sweeps the closed-loop channel for its linear output range
+at the five sign-off corners. `make plots` runs the
 benches behind the datasheet's plots and rewrites them in doc/, with the
 layout pictures. `make pair-op` and `make op-point` print the operating
 points quoted in doc/design.rst.
@@ -128,9 +143,10 @@ rewrites both after an edit to a script.
 | cells/ | leaf schematics and symbols, drawn in xschem except trim_dac and feedback_network, which their scripts type out |
 | spice/ | preamp_amp and preamp_channel, hand-written SPICE with wire loads |
 | layout/ | Magic scripts of amp_input and trim_dac, and the picture script |
-| benches/ | ngspice decks, their measurement includes, and the trim and model command benches |
+| benches/ | ngspice decks, their measurement includes, the noise split, and the trim, model and drift command benches |
 | preamp/ | the production trim procedure, the channel model, the long-record readers and the ngspice pipe |
-| checks/ | operating-point decks outside sign-off |
+| checks/ | operating-point decks and the output-range sweep, with its configuration, outside sign-off |
+| records/ | configuration and bench of the trim drift record, run outside CI |
 | signoff/ | sign-off configurations of the channel and the drawn core, locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
 | plots/ | the plot script, its configuration and the code sweep bench |
