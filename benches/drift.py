@@ -13,57 +13,10 @@ from preamp import benches                                   # noqa: E402
 from preamp.drift import (DriftError, analysis_temperature,  # noqa: E402
                           condition_label)
 from preamp.ngspice import Simulator, SpiceError             # noqa: E402
-from preamp.trim import BITS, MIDSCALE, TrimError, trim      # noqa: E402
+from preamp.trim import MIDSCALE, TrimError, trim            # noqa: E402
 
 TEMPERATURES = (0.0, 70.0)     # C, read at the trim supply
 SUPPLIES     = (1.62, 1.98)    # V, read at the trim temperature
-
-# The header's own .temp comes first, and ngspice takes the last .temp
-# of a deck, so the line below sets the temperature of every analysis.
-# The supply is the bench's own source, so the header's vdd is unused.
-DECK = """\
-* drift: the channel at {temp:g} C and {supply:g} V, trim code and input step as parameters
-.include {header}
-.temp {temp:g}
-.include {netlist}
-.include {root}/spice/preamp_amp.spice
-.include {root}/spice/preamp_channel.spice
-
-.param {bits} step=0
-
-vdd    vdd   0     {supply:g}
-vss    vss   0     0
-vref   vrefs 0     {{vref}}
-rref   vrefs ref   10
-iref   vdd   iref  5u
-riref  vdd   iref  10meg
-ciref  vdd   iref  1p
-vin    vins  0     {{vref + step}}
-rin    vins  vin   10k
-{sources}
-
-xdut   vdd vss iref ref vin vout vout {pins} preamp_channel
-cload  vout  0     10p
-
-.control
-set num_threads=1
-.endc
-
-.end
-"""
-
-
-def write_deck(folder, name, temp, supply, header, netlist):
-    bits = range(BITS)
-    deck = DECK.format(
-        temp=temp, supply=supply, header=header, netlist=netlist, root=ROOT,
-        bits=" ".join(f"t{bit}=0" for bit in bits),
-        sources="\n".join(f"vt{bit}   trim{bit} 0     {{{supply:g} * t{bit}}}" for bit in bits),
-        pins=" ".join(f"trim{bit}" for bit in bits))
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    return path
-
 
 def conditions(temp, supply):
     """Read conditions after the trim: (label, temp, supply), trim condition first."""
@@ -104,7 +57,7 @@ def main():
 
     try:
         # trim at the corner's own temperature and supply
-        deck = write_deck(folder, "trim", temp, supply, header, netlist)
+        deck = trim_bench.write_deck(folder, "trim", temp, supply, header, netlist)
         with Simulator(deck, cwd=folder) as simulator:
             check_temperature(simulator, temp)
             channel = trim_bench.Channel(simulator)
@@ -118,7 +71,8 @@ def main():
 
         # the code held, each condition in a run of its own
         for label, read_temp, read_supply in conditions(temp, supply):
-            deck = write_deck(folder, label, read_temp, read_supply, header, netlist)
+            deck = trim_bench.write_deck(folder, label, read_temp, read_supply,
+                                         header, netlist)
             with Simulator(deck, cwd=folder) as simulator:
                 check_temperature(simulator, read_temp)
                 gain, untrimmed, held = read_part(trim_bench, simulator, result.code)

@@ -15,16 +15,19 @@ from preamp.trim import BITS, MIDSCALE, TrimError, trim       # noqa: E402
 
 STEP = 0.01                    # V, input step for the gain reading
 
+# With a temperature given, its .temp follows the header's own, and
+# ngspice takes the last .temp of a deck. With a supply given, it stands
+# in the bench's own sources in place of the corner's vdd.
 DECK = """\
-* trim: the channel at rest, trim code and input step as parameters
+* trim: {title}
 .include {header}
-.include {netlist}
+{temperature}.include {netlist}
 .include {root}/spice/preamp_amp.spice
 .include {root}/spice/preamp_channel.spice
 
 .param {bits} step=0
 
-vdd    vdd   0     {{vdd}}
+vdd    vdd   0     {supply}
 vss    vss   0     0
 vref   vrefs 0     {{vref}}
 rref   vrefs ref   10
@@ -53,16 +56,26 @@ def environment(name):
     return value
 
 
-def write_deck(folder):
+def write_deck(folder, name="trim", temp=None, supply=None, header=None, netlist=None):
+    """The channel deck, at the corner's own conditions unless temp or supply is given."""
     bits = range(BITS)
+    level = "vdd" if supply is None else f"{supply:g}"
+    if temp is None and supply is None:
+        title = "the channel at rest, trim code and input step as parameters"
+    else:
+        title = (f"the channel at {temp:g} C and {level} V, "
+                 "trim code and input step as parameters")
     deck = DECK.format(
-        header=environment("SIGNOFF_HEADER"),
-        netlist=environment("SIGNOFF_NETLIST"),
+        title=title,
+        header=header or environment("SIGNOFF_HEADER"),
+        temperature="" if temp is None else f".temp {temp:g}\n",
+        netlist=netlist or environment("SIGNOFF_NETLIST"),
         root=ROOT,
         bits=" ".join(f"t{bit}=0" for bit in bits),
-        sources="\n".join(f"vt{bit}   trim{bit} 0     {{vdd * t{bit}}}" for bit in bits),
+        supply=f"{{{level}}}" if supply is None else level,
+        sources="\n".join(f"vt{bit}   trim{bit} 0     {{{level} * t{bit}}}" for bit in bits),
         pins=" ".join(f"trim{bit}" for bit in bits))
-    path = Path(folder) / "trim.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     return path
 

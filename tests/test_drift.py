@@ -60,7 +60,7 @@ def test_condition_labels():
 
 
 def test_deck_sets_temperature_after_the_header(tmp_path):
-    path = drift_bench().write_deck(tmp_path, "hot", 70.0, 1.62, "HEADER", "NETLIST")
+    path = benches.load("trim").write_deck(tmp_path, "hot", 70.0, 1.62, "HEADER", "NETLIST")
     lines = path.read_text().splitlines()
 
     assert lines.index(".temp 70") == lines.index(".include HEADER") + 1
