@@ -60,8 +60,8 @@ vt0    trim0 0     0
 # The loop is closed at DC through 1 GH and opened above a few uHz by
 # 1 F, whose foot vcm carries the common mode in the second run.
 AMPLIFIER = """\
-xbias    vdd vss iref vbp vbn vbt  bias_mirror
-xamp     vdd vss vbp vbn vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
+xbias    vdd vss iref vbp vbt  bias_mirror
+xamp     vdd vss vbp vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
 +        preamp_amp
 xnetwork vout fb ref vss  feedback_network
 cload    vout  0   10p
@@ -77,8 +77,9 @@ let tail = v(xamp.xinput.tail)
 let out1 = v(xamp.out1)
 let load_a = v(xamp.load_a)
 let x = v(xamp.xoutput.x)
-let xr = v(xbias.xr)
-print v(vdd) v(vin) v(inn) v(vout) v(vbp) v(vbn) v(vbt) tail out1 load_a x xr
+let vbn = v(xamp.xoutput.vbn)
+let xr = v(xamp.xoutput.xr)
+print v(vdd) v(vin) v(inn) v(vout) v(vbp) vbn v(vbt) tail out1 load_a x xr
 
 ac lin 1 1 1
 let differential_gain = real(v(vout))
@@ -140,7 +141,7 @@ print network
 
 # the DAC's outputs are held at the amplifier's own load_a and out1
 DAC = """\
-xbias  vdd vss iref vbp vbn vbt  bias_mirror
+xbias  vdd vss iref vbp vbt  bias_mirror
 xtrim  vdd vss vbt trim0 trim1 trim2 trim3 trim4 trim5 trim_a trim_b  trim_dac
 vheld_a trim_a 0   {load_a}
 vheld_b trim_b 0   {out1} ac 0
@@ -207,10 +208,9 @@ OUTPUT_STAGE = """\
 vdd     vdd   0     {vdd}
 vss     vss   0     0
 vbp     vbp   0     {vbp}
-vbn     vbn   0     {vbn}
 vout1   out1  0     {out1} ac 1
 vvout   vout  0     {vout} ac 0
-xoutput vdd vss vbp vbn out1 vout  amp_output
+xoutput vdd vss vbp out1 vout  amp_output
 
 .control
 set num_threads=1
@@ -296,16 +296,16 @@ class Replicas:
 
     def __init__(self):
         amp_input, amp_output = instances("amp_input"), instances("amp_output")
-        bias, trim = instances("bias_mirror"), instances("trim_dac")
+        trim = instances("trim_dac")
         self.pair = group(amp_input, "XMP1")
         self.diode = group(amp_input, "XMN1") + group(amp_input, "XRA", numbered=True)
         self.output = group(amp_input, "XMN2") + group(amp_input, "XRB", numbered=True)
         self.source = group(amp_output, "XMS") + group(amp_output, "XRS", numbered=True)
-        self.bias_source = group(bias, "XMP6") + group(bias, "XRP", numbered=True)
+        self.bias_source = group(amp_output, "XMP6") + group(amp_output, "XRP", numbered=True)
         self.sink = (group(amp_output, "XMK") + group(amp_output, "XML")
                      + group(amp_output, "XRK", numbered=True))
-        self.bias_sink = (group(bias, "XMN6") + group(bias, "XMN7")
-                          + group(bias, "XRN", numbered=True))
+        self.bias_sink = (group(amp_output, "XMN6") + group(amp_output, "XMN7")
+                          + group(amp_output, "XRN", numbered=True))
         self.unit = group(trim, "XMU0")
 
     def copies(self, index):
@@ -335,7 +335,7 @@ class Replicas:
             f"vtail  tail   0  {op['tail']}",
             f"vload  gload  0  {op['load_a']}",
             f"vbp    vbp    0  {op['v(vbp)']}",
-            f"vbn    vbn    0  {op['v(vbn)']}",
+            f"vbn    vbn    0  {op['vbn']}",
             f"vbt    vbt    0  {op['v(vbt)']}",
             f"vdout  dout   0  {op['out1']}",
         ]
@@ -350,7 +350,7 @@ class Replicas:
                 f"vsd{index} sd{index} 0 {op['x']}",
                 f"vrd{index} rd{index} 0 {op['xr']}",
                 f"vkd{index} kd{index} 0 {op['out1']}",
-                f"vnd{index} vbn{index} 0 {op['v(vbn)']}",
+                f"vnd{index} vbn{index} 0 {op['vbn']}",
                 f"vud{index} ud{index} 0 {op['load_a']}",
             ]
             lines += self.copies(index)
@@ -420,7 +420,7 @@ class Runs:
     def amplifier(self):
         text = self.run("amplifier", "open-loop amplifier, gain, common mode and noise",
                         BOARD + AMPLIFIER)
-        op = read_all(text, ["v(vdd)", "v(vin)", "v(inn)", "v(vout)", "v(vbp)", "v(vbn)",
+        op = read_all(text, ["v(vdd)", "v(vin)", "v(inn)", "v(vout)", "v(vbp)", "vbn",
                              "v(vbt)", "tail", "out1", "load_a", "x", "xr"])
         differential = read_value(text, "differential_gain")
         common = read_value(text, "common_gain")
@@ -450,7 +450,7 @@ class Runs:
         return read_all(text, ["input_current", "input_gm", "input_common_gm", "input_g"])
 
     def output_stage(self, op):
-        body = OUTPUT_STAGE.format(vdd=op["v(vdd)"], vbp=op["v(vbp)"], vbn=op["v(vbn)"],
+        body = OUTPUT_STAGE.format(vdd=op["v(vdd)"], vbp=op["v(vbp)"],
                                    out1=op["out1"], vout=op["v(vout)"])
         text = self.run("output_stage", "amp_output alone at the channel's rest", body)
         return read_all(text, ["output_current", "output_gm", "output_g", "stage2_g"])

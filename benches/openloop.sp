@@ -23,8 +23,8 @@ vt2    trim2 0     0
 vt1    trim1 0     0
 vt0    trim0 0     0
 
-xbias    vdd vss iref vbp vbn vbt  bias_mirror
-xamp     vdd vss vbp vbn vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
+xbias    vdd vss iref vbp vbt  bias_mirror
+xamp     vdd vss vbp vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
 +        preamp_amp
 xnetwork vout fb ref vss  feedback_network
 cload    vout  0   10p

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
-T {@symname} -55 140 0 0 0.25 0.25 {}
+B 4 -60 -10 60 110 {}
+T {@symname} -55 120 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -19,12 +19,9 @@ T {vss} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vbp dir=in}
 L 4 -80 40 -60 40 {}
 T {vbp} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbn dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=out1 dir=in}
 L 4 -80 60 -60 60 {}
-T {vbn} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=out1 dir=in}
+T {out1} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vout dir=out}
 L 4 -80 80 -60 80 {}
-T {out1} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vout dir=out}
-L 4 -80 100 -60 100 {}
-T {vout} -55 94 0 0 0.2 0.2 {}
+T {vout} -55 74 0 0 0.2 0.2 {}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
-T {@symname} -55 140 0 0 0.25 0.25 {}
+B 4 -60 -10 60 110 {}
+T {@symname} -55 120 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
@@ -22,9 +22,6 @@ T {iref} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=vbp dir=out}
 L 4 -80 60 -60 60 {}
 T {vbp} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vbn dir=out}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbt dir=out}
 L 4 -80 80 -60 80 {}
-T {vbn} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vbt dir=out}
-L 4 -80 100 -60 100 {}
-T {vbt} -55 94 0 0 0.2 0.2 {}
+T {vbt} -55 74 0 0 0.2 0.2 {}

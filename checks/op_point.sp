@@ -31,7 +31,7 @@ xdut   vdd vss iref ref vin vout vout trim0 trim1 trim2 trim3 trim4 trim5
 set num_threads=1
 set width=200
 op
-print v(vout) v(xdut.vbp) v(xdut.vbn) v(xdut.vbt) v(xdut.xamp.out1) v(xdut.xamp.load_a) v(xdut.xamp.xinput.tail) v(xdut.xamp.xoutput.x)
+print v(vout) v(xdut.vbp) v(xdut.xamp.xoutput.vbn) v(xdut.vbt) v(xdut.xamp.out1) v(xdut.xamp.load_a) v(xdut.xamp.xinput.tail) v(xdut.xamp.xoutput.x)
 print -i(vdd)
 show m.xdut.xamp.xinput.xmp1.msky130_fd_pr__pfet_01v8_lvt m.xdut.xamp.xinput.xmn1[0].msky130_fd_pr__nfet_01v8_lvt m.xdut.xamp.xoutput.xm6[0].msky130_fd_pr__nfet_01v8 m.xdut.xamp.xoutput.xmb[0].msky130_fd_pr__pfet_01v8 : id gm gds vdsat vgs vds
 show m.xdut.xamp.xinput.xmp0[0].msky130_fd_pr__pfet_01v8 m.xdut.xamp.xoutput.xm7[0].msky130_fd_pr__pfet_01v8 m.xdut.xamp.xoutput.xms[0].msky130_fd_pr__pfet_01v8 m.xdut.xamp.xoutput.xmk[0].msky130_fd_pr__nfet_01v8 m.xdut.xamp.xtrim.xmu0.msky130_fd_pr__pfet_01v8 : id gm gds vdsat vgs vds

@@ -157,7 +157,7 @@ class OffsetSources(Checked):
 
     where d_pair is the pair's own current mismatch. Each random source
     is a group of devices whose sigma was read from replicas. The
-    buffer's sink copies its source through the bias mirror, so it counts
+    buffer's sink copies its source through a replica chain, so it counts
     four groups: the source MS and its replica MP6, the sink MK/ML and the
     vbn diode MN6/MN7.
     """
@@ -165,7 +165,7 @@ class OffsetSources(Checked):
     pair_vt: float             # V, sigma of one pair device, as VT
     mirror_sigma: float        # A, sigma of one degenerated mirror side
     source_sigma: float        # A, buffer source MS
-    bias_source_sigma: float   # A, its replica MP6 in the bias mirror
+    bias_source_sigma: float   # A, its replica MP6
     sink_sigma: float          # A, buffer sink MK/ML
     bias_sink_sigma: float     # A, vbn diode MN6/MN7
     mirror_mean: float         # A, output branch less diode branch, nominal

@@ -10,8 +10,8 @@
 .subckt preamp_channel vdd vss iref ref vin vout sense
 + trim0 trim1 trim2 trim3 trim4 trim5
 
-xbias    vdd vss iref vbp vbn vbt  bias_mirror
-xamp     vdd vss vbp vbn vbt vin fb vout trim0 trim1 trim2 trim3 trim4 trim5
+xbias    vdd vss iref vbp vbt  bias_mirror
+xamp     vdd vss vbp vbt vin fb vout trim0 trim1 trim2 trim3 trim4 trim5
 +        preamp_amp
 xnetwork sense fb ref vss  feedback_network
 

@@ -348,7 +348,7 @@ def test_bench_loader_refuses_an_absent_bench():
 # ----------------------------------------------------------------------
 
 REST = {"v(vdd)": 1.8, "v(vin)": 0.6, "v(inn)": 0.6, "v(vout)": 0.6, "v(vbp)": 1.0,
-        "v(vbn)": 0.7, "out1": 0.65}
+        "out1": 0.65}
 
 
 def linear_runs(bench, tmp_path, monkeypatch, cells="model_linear_stages.spice"):

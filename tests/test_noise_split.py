@@ -89,7 +89,8 @@ def test_device_totals_leave_out_the_parts():
 def test_instance_paths():
     assert split_bench.instance_path("onoise.m.xdut.xamp.xinput.x3.msky130_fd_pr__pfet_01v8_lvt") \
         == "xdut.xamp.xinput.x3.msky130_fd_pr__pfet_01v8_lvt"
-    assert split_bench.instance_path("onoise_r.xdut.xbias.xrn0.x0.rbody") == "xdut.xbias.xrn0.x0.rbody"
+    assert split_bench.instance_path("onoise_r.xdut.xamp.xoutput.xrn0.x0.rbody") \
+        == "xdut.xamp.xoutput.xrn0.x0.rbody"
     assert split_bench.instance_path("onoise_rref") == "rref"
 
 

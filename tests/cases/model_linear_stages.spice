@@ -17,7 +17,7 @@ rdp2   dp2   load_a 1k
 rdm1   dm1   load_a 1k
 .ends amp_input
 
-.subckt amp_output vdd vss vbp vbn out1 vout
+.subckt amp_output vdd vss vbp out1 vout
 gsecond vout 0     out1  0     1m
 rout    vout 0     100k
 rin     out1 0     2meg
