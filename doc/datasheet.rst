@@ -50,14 +50,15 @@ cell in cells/.
 
                  iref (5 uA)
                     |
-              +-------------+  vbp, vbn, vbt
+              +-------------+  vbp, vbt
               | bias_mirror |----------------------------------+
               +-------------+                                  |
                  +-----------+  out1  +------------------+     |
    vin --------->| amp_input |------->| amp_output       |-----+--> vout --/ --+
-   fb ---------->| lvt pair, |<-------| M6, M7, Cc and   |     |     sampling  |
+   fb ---------->| lvt pair, |<-------| M6, M7, Cc,      |     |     sampling  |
              +-->| degen.    |        | common-gate      |     |     switch  10 pF
-             |   | mirror    |        | buffer           |     |
+             |   | mirror    |        | buffer and its   |     |
+             |   |           |        | bias replicas    |     |
              |   +-----------+        +------------------+     |
              |     ^ load_a ^ out1                             |
              |   +-----------+                                 |
@@ -186,9 +187,9 @@ Noise outside amp_input, code 32             <= 1.2      0.79     ff_hot   uVrms
 ============================================ =========== ======== ======== ====== ============
 
 The last row is the noise of every source outside amp_input (the buffer's
-source and sink, the bias mirror, the DAC and the network), referred to
-the input. The following table gives the noise bench's split at code 32
-from run A, beside the total at that code.
+source, sink and their replicas, the bias mirror, the DAC and the
+network), referred to the input. The following table gives the noise
+bench's split at code 32 from run A, beside the total at that code.
 
 ========== ================ ================ ============
 Corner     amp_input        Everything else  Total
@@ -342,9 +343,9 @@ The second stage is M6 (eight 7/1 um units) with the source M7 (eighteen
 vout to node x, the source of the common-gate buffer MB, whose drain
 drives out1. MB has its own source MS into x (five 640/2 um units over
 9.5 kohm of res_high_po) and its own sink MK/ML from out1 (five stacks of
-48/10 um units over 8.6 kohm), matched to the bias mirror's replicas MP6
-and MN6/MN7, which are drawn and degenerated alike, so the two track
-across corners. The degeneration lowers the flicker noise of the four
+48/10 um units over 8.6 kohm), matched to the replicas MP6 and MN6/MN7
+beside them in amp_output, which are drawn and degenerated alike, so the
+two track across corners. The degeneration lowers the flicker noise of the four
 groups, which reach the input through out1, so that every source outside
 amp_input gives 0.64 uVrms at tt (noise bench). Because Cc no longer carries the feedforward current, the
 right-half-plane zero of a plain Miller capacitor is gone, and the output
@@ -352,8 +353,9 @@ pole moves to about gm6 Cc / (C1 (CL + Cc)). The unity-gain frequency is
 gm1 / (2 pi Cc).
 
 The bias mirror takes the 5 uA on iref and makes vbp for every PMOS
-source, vbn for the buffer sink and vbt for the DAC units. No block is
-self-biased, so the channel needs no start-up circuit.
+source and vbt for the DAC units. amp_output makes the buffer sink's gate
+voltage vbn from vbp through its own replicas. No block is self-biased,
+so the channel needs no start-up circuit.
 
 6.2 Feedback network
 --------------------

@@ -25,10 +25,11 @@ mirror. Each bit's weight goes to trim_a (the diode side) while the bit is
 at every code and a higher code lowers vout. The feedback network is ten
 equal res_high_po_2p85 units, nine from sense to fb and one from fb to ref.
 
-The bias mirror takes the bench current (5 uA into iref) and makes three
-bias lines: vbp for every PMOS source, vbn for the buffer sink and vbt for
-the DAC units. No block is self-biased, so the channel needs no start-up
-circuit.
+The bias mirror takes the bench current (5 uA into iref) and makes two
+bias lines: vbp for every PMOS source and vbt for the DAC units. The
+buffer sink's gate line vbn is made inside amp_output from vbp, by
+full-current replicas of the buffer placed beside the devices that they
+copy. No block is self-biased, so the channel needs no start-up circuit.
 
 2 Ports
 =======
@@ -74,6 +75,31 @@ dp2        inout     drain of MP2
 dm1        inout     drain of MN1, the mirror's diode side
 dm2        inout     drain of MN2, the mirror's output side
 load_a     inout     gates of MN1 and MN2
+========== ========= ==================================================
+
+The ports of bias_mirror are listed in the following table.
+
+========== ========= ==================================================
+Port       Direction Use
+========== ========= ==================================================
+vdd        supply    vbp and vbt diodes
+vss        supply    iref mirror, MN8 and substrate
+iref       input     5 uA bench current
+vbp        output    gate line of every PMOS source
+vbt        output    gate line of the DAC units
+========== ========= ==================================================
+
+The ports of amp_output are listed in the following table. Its node vbn,
+the buffer sink's gate, is internal.
+
+========== ========= ==================================================
+Port       Direction Use
+========== ========= ==================================================
+vdd        supply    M7, the buffer source and its replica
+vss        supply    M6, the sink and its replica, gates of MB and MP7
+vbp        input     gates of M7, MS and MP6
+out1       input     gate of M6, drain of MB and MK
+vout       output    amplifier output, drains of M6 and M7
 ========== ========= ==================================================
 
 3 Sizing
@@ -185,6 +211,12 @@ Sink         MK over ML, five stacks of   RK0, RK1 from kx to vss, 150 um
 Replica      MP6, as MS                   RP0, RP1 from vdd to px, as RS
 vbn diode    MN6 over MN7, as MK and ML   RN0, RN1 from nx to vss, as RK
 ============ ============================ ===================================
+
+The replicas are placed in amp_output with the groups that copy them.
+Their currents follow the ratio of the degeneration resistors, because
+gm R is near 4, so a gradient between two cells would leave a current in
+out1 that no mismatch run sees. In one cell each replica can be drawn
+interleaved with its copy.
 
 The source's gate sits at vbp, so its degeneration must come out of the
 1.201 V of VSG that vbp gives. The wide, short device runs in weak

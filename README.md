@@ -16,14 +16,15 @@ output. The input common mode and the foot of the feedback network sit at a
 ```
                  iref (5 uA)
                     |
-              +-------------+  vbp, vbn, vbt
+              +-------------+  vbp, vbt
               | bias_mirror |----------------------------------+
               +-------------+                                  |
                  +-----------+  out1  +------------------+     |
    vin --------->| amp_input |------->| amp_output       |-----+--> vout --/ --+
-   fb ---------->| lvt pair, |<-------| M6, M7, Cc and   |     |     sampling  |
+   fb ---------->| lvt pair, |<-------| M6, M7, Cc,      |     |     sampling  |
              +-->| degen.    |        | common-gate      |     |     switch  10 pF
-             |   | mirror    |        | buffer           |     |
+             |   | mirror    |        | buffer and its   |     |
+             |   |           |        | bias replicas    |     |
              |   +-----------+        +------------------+     |
              |     ^ load_a ^ out1                             |
              |   +-----------+                                 |
