@@ -15,10 +15,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from preamp.model import (Dac, Loop, ModelError, Noise, OffsetSources,  # noqa: E402
-                          Stages, difference_pct, fit_noise, gain_error)
-from preamp.ngspice import SpiceError, read_value, run_batch          # noqa: E402
-from preamp.trim import MIDSCALE                                      # noqa: E402
+from preamp.benches import load                                       # noqa: E402
+from preamp.model import (CommonMode, Dac, Loop, ModelError, Noise,   # noqa: E402
+                          OffsetSources, Stages, difference_pct, fit_noise,
+                          gain_error)
+from preamp.ngspice import Simulator, SpiceError, read_value, run_batch  # noqa: E402
+from preamp.trim import MIDSCALE, TrimError                           # noqa: E402
 
 REPLICAS  = 64                 # per device group; parse time grows faster than linear
 GATE_STEP = 1e-3               # V, for the pair's gm
@@ -166,6 +168,8 @@ print dac_g
 # amp_input alone, out1 held: its Norton current for a differential and a
 # common-mode input, then its own conductance at out1. The DAC's share at
 # midscale is fed into load_a, so the mirror carries its channel current.
+# The common-mode run is repeated with inn at inp, then with out1 at
+# load_a as well, to split the common-mode current by its causes.
 INPUT_STAGE = """\
 vdd    vdd   0     {vdd}
 vss    vss   0     0
@@ -197,6 +201,18 @@ alter @vout1[acmag] = 1
 ac lin 1 1 1
 let input_g = -real(i(vout1))
 print input_g
+
+alter @vout1[acmag] = 0
+alter @vinp[acmag] = 1
+alter @vinn[acmag] = 1
+alter vinn dc = {inp}
+ac lin 1 1 1
+let balanced_common_gm = real(i(vout1))
+print balanced_common_gm
+alter vout1 dc = {load_a}
+ac lin 1 1 1
+let symmetric_common_gm = real(i(vout1))
+print symmetric_common_gm
 .endc
 .end
 """
@@ -298,6 +314,7 @@ class Replicas:
         amp_input, amp_output = instances("amp_input"), instances("amp_output")
         bias, trim = instances("bias_mirror"), instances("trim_dac")
         self.pair = group(amp_input, "XMP1")
+        self.tail = group(amp_input, "XMP0")
         self.diode = group(amp_input, "XMN1") + group(amp_input, "XRA", numbered=True)
         self.output = group(amp_input, "XMN2") + group(amp_input, "XRB", numbered=True)
         self.source = group(amp_output, "XMS") + group(amp_output, "XRS", numbered=True)
@@ -343,6 +360,13 @@ class Replicas:
         # the mirror's output side, drain at out1, for the nominal difference
         lines += copied(self.output, "xout", {"vss": "vss", "dm2": "dout", "load_a": "gload"})
 
+        # MP1 once more with its drain where MP2's is, and the tail on
+        # its own drain for its conductance
+        if not mismatch:
+            lines += [f"vpb    pb     0  {op['load_a']}", f"vtd    td     0  {op['tail']}"]
+            lines += copied(self.pair, "xpairb", {"dp1": "pb", "inp": "gpair", "tail": "tail"})
+            lines += copied(self.tail, "xtail", {"tail": "td", "vbp": "vbp", "vdd": "vdd"})
+
         for index in range(REPLICAS):
             lines += [
                 f"vpd{index} pd{index} 0 {op['out1']}",
@@ -355,14 +379,16 @@ class Replicas:
             ]
             lines += self.copies(index)
 
-        names = ["vdout"] + [f"{kind}{index}" for index in range(REPLICAS)
-                             for kind in KINDS]
+        names = ["vdout"] + ([] if mismatch else ["vpb", "vtd"])
+        names += [f"{kind}{index}" for index in range(REPLICAS) for kind in KINDS]
         control = ["", ".control", "set num_threads=1", "set numdgt=12", "op"]
         control += [f"print i({name})" for name in names]
 
-        # the nominal run also steps the pair's gate for gm1
+        # the nominal run also steps the pair's gate for gm1, and the tail's
+        # drain for its conductance
         if not mismatch:
-            control += [f"echo {STEPPED}", f"alter vgpair dc={op['v(vin)'] - GATE_STEP}", "op"]
+            control += [f"echo {STEPPED}", f"alter vgpair dc={op['v(vin)'] - GATE_STEP}",
+                        f"alter vtd dc={op['tail'] + GATE_STEP}", "op", "print i(vtd)"]
             control += [f"print i(vpd{index})" for index in range(REPLICAS)]
         control += [".endc", ".end", ""]
         return "\n".join(lines + control)
@@ -445,15 +471,29 @@ class Runs:
 
     def input_stage(self, op, dac_a):
         body = INPUT_STAGE.format(vdd=op["v(vdd)"], vbp=op["v(vbp)"], inp=op["v(vin)"],
-                                  inn=op["v(inn)"], out1=op["out1"], dac_a=dac_a)
+                                  inn=op["v(inn)"], out1=op["out1"], load_a=op["load_a"],
+                                  dac_a=dac_a)
         text = self.run("input_stage", "amp_input alone at the channel's rest", body)
-        return read_all(text, ["input_current", "input_gm", "input_common_gm", "input_g"])
+        return read_all(text, ["input_current", "input_gm", "input_common_gm", "input_g",
+                               "balanced_common_gm", "symmetric_common_gm"])
 
     def output_stage(self, op):
         body = OUTPUT_STAGE.format(vdd=op["v(vdd)"], vbp=op["v(vbp)"], vbn=op["v(vbn)"],
                                    out1=op["out1"], vout=op["v(vout)"])
         text = self.run("output_stage", "amp_output alone at the channel's rest", body)
         return read_all(text, ["output_current", "output_gm", "output_g", "stage2_g"])
+
+    def channel_offset(self):
+        """The nominal channel's untrimmed offset, read as the trim bench reads it."""
+        trim_bench = load("trim")
+        deck = trim_bench.write_deck(self.folder, name="channel_offset",
+                                     header=self.header, netlist=self.netlist)
+        with Simulator(deck, cwd=self.folder) as simulator:
+            channel = trim_bench.Channel(simulator)
+            gain = channel.gain()
+            readings = [trim_bench.input_offset(*channel.output(code), gain)
+                        for code in (MIDSCALE - 1, MIDSCALE)]
+        return statistics.fmean(readings)
 
     def replicas(self, replicas, op, mismatch):
         title = "offset source replicas" + (", mismatch on" if mismatch else ", nominal")
@@ -507,6 +547,12 @@ def build(runs):
     gm1 = statistics.fmean((after - before) / GATE_STEP
                            for before, after in zip(pair, currents(stepped, "vpd")))
 
+    # the tail's current falls as its drain rises
+    g_tail = -(read_value(stepped, "i(vtd)") - read_value(nominal, "i(vtd)")) / GATE_STEP
+    common_mode = CommonMode(rest=first["input_common_gm"],
+                             balanced=first["balanced_common_gm"],
+                             symmetric=first["symmetric_common_gm"], g_tail=g_tail)
+
     # NMOS sinks draw from their held drains, so their sources read negative
     mirror_side = statistics.fmean(currents(nominal, "vmd", -1))
     offsets = OffsetSources(
@@ -517,6 +563,7 @@ def build(runs):
         bias_source_sigma=statistics.stdev(currents(drawn, "vrd")),
         sink_sigma=statistics.stdev(currents(drawn, "vkd", -1)),
         bias_sink_sigma=statistics.stdev(currents(drawn, "vnd", -1)),
+        pair_mean=statistics.fmean(pair) - read_value(nominal, "i(vpb)"),
         mirror_mean=-read_value(nominal, "i(vdout)") - mirror_side,
         buffer_mean=(statistics.fmean(currents(nominal, "vkd", -1))
                      - statistics.fmean(currents(nominal, "vsd"))),
@@ -531,15 +578,17 @@ def build(runs):
     noise = Noise(flicker=flicker, white=white, network=network["network"],
                   kelvin=runs.kelvin)
 
-    return Model(stages, loop, amplifier, out1_residual, offsets, dac, noise)
+    return Model(op, stages, loop, amplifier, out1_residual, common_mode, offsets, dac, noise)
 
 
 @dataclass
 class Model:
+    op: dict
     stages: Stages
     loop: Loop
     amplifier: Loop
     out1_residual: float
+    common_mode: CommonMode
     offsets: OffsetSources
     dac: Dac
     noise: Noise
@@ -551,15 +600,18 @@ def main():
     try:
         model = build(runs)
         channel_gain = runs.channel()
+        channel_offset = runs.channel_offset()
         loop = model.loop
         error = gain_error(channel_gain, loop.beta)
         difference = difference_pct(loop.gain_error(), error)
         a0_difference = difference_pct(loop.a0, model.amplifier.a0)
-    except (SpiceError, ModelError, ValueError, statistics.StatisticsError) as failure:
+    except (SpiceError, ModelError, TrimError, ValueError,
+            statistics.StatisticsError) as failure:
         print(f"Error: {failure}", file=sys.stderr)
         return 1
 
     stages, offsets, dac, noise = model.stages, model.offsets, model.dac, model.noise
+    common_mode, op = model.common_mode, model.op
     figures = {
         "stage1_gm_us":               -stages.gm_differential * 1e6,
         "stage1_common_gm_ns":        -stages.gm_common * 1e9,
@@ -577,6 +629,13 @@ def main():
         "a0_diff_pct":                a0_difference,
         "cmrr_db":                    loop.cmrr_db(),
         "cmrr_amplifier_db":          model.amplifier.cmrr_db(),
+        "cm_imbalance_ns":            -common_mode.imbalance() * 1e9,
+        "cm_asymmetry_ns":            -common_mode.asymmetry() * 1e9,
+        "cm_residual_ns":             -common_mode.residual() * 1e9,
+        "tail_g_ns":                  common_mode.g_tail * 1e9,
+        "rest_input_uv":              (op["v(vin)"] - op["v(inn)"]) * 1e6,
+        "out1_load_a_mv":             (op["out1"] - op["load_a"]) * 1e3,
+        "buffer_mean_na":             offsets.buffer_mean * 1e9,
         "common_mode_term_ppm":       loop.common_mode_term() * 1e6,
         "loop_term_ppm":              loop.loop_term() * 1e6,
         "beta":                       loop.beta,
@@ -587,8 +646,12 @@ def main():
         "gain_error_diff_pct":        difference,
         "gm1_us":                     offsets.gm1 * 1e6,
         "offset_mean_mv":             offsets.mean() * 1e3,
+        "offset_channel_mv":          channel_offset * 1e3,
+        "offset_mean_diff_mv":        (offsets.mean() - channel_offset) * 1e3,
         "offset_sigma_mv":            offsets.sigma() * 1e3,
     }
+    figures.update({f"offset_{name}_mean_mv": mean * 1e3
+                    for name, (mean, _) in offsets.terms().items()})
     figures.update({f"offset_{name}_sigma_mv": sigma * 1e3
                     for name, (_, sigma) in offsets.terms().items() if name != "dac"})
     figures.update({
@@ -602,7 +665,8 @@ def main():
         print(f"{name} = {value:.6g}")
 
     parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
-                  "stages": vars(stages), "loop": vars(loop), "offsets": vars(offsets),
+                  "stages": vars(stages), "loop": vars(loop),
+                  "common_mode": vars(common_mode), "offsets": vars(offsets),
                   "dac": vars(dac), "noise": vars(noise)}
     (Path(folder) / "model.json").write_text(json.dumps(parameters, indent=2) + "\n")
     return 0

@@ -129,6 +129,37 @@ class Stages(Checked):
         return Loop(a0=self.a0(), common=self.common(), beta=beta)
 
 
+@dataclass(frozen=True)
+class CommonMode(Checked):
+    """amp_input's common-mode transconductance, split by its causes.
+
+    The block run at the channel's rest is repeated twice: with inn held
+    at inp, so the pair carries equal currents, then also with out1 held
+    at load_a, so both halves see the same drain voltages. The parts
+
+        gm_common = imbalance + asymmetry + residual
+
+    are the pair's rest imbalance, which splits the tail's current change
+    unequally, the out1 to load_a difference, which gives the two halves
+    unequal output conductances, and what is left with both removed.
+    """
+    rest: float                # S, at the channel's rest
+    balanced: float            # S, inn held at inp
+    symmetric: float           # S, inn at inp and out1 at load_a
+    g_tail: float              # S, the tail's output conductance
+
+    positive = ("g_tail",)
+
+    def imbalance(self):
+        return self.rest - self.balanced
+
+    def asymmetry(self):
+        return self.balanced - self.symmetric
+
+    def residual(self):
+        return self.symmetric
+
+
 def gain_error(gain, beta):
     """Shortfall of a closed-loop gain from the network's ideal 1/beta."""
     return 1 - checked("gain", gain) * checked("beta", beta, positive=True)
@@ -155,11 +186,13 @@ class OffsetSources(Checked):
 
         vos = (i_a - i_b + d_mirror + i_sink - i_source - d_pair) / gm1
 
-    where d_pair is the pair's own current mismatch. Each random source
-    is a group of devices whose sigma was read from replicas. The
-    buffer's sink copies its source through the bias mirror, so it counts
-    four groups: the source MS and its replica MP6, the sink MK/ML and the
-    vbn diode MN6/MN7.
+    where d_pair is MP1's current less MP2's. Each has a nominal part,
+    read from replicas at the two drains' own voltages (MP1 at out1, MP2
+    at load_a, so the pair's output conductance leaves a current in
+    out1), and a random part, whose sigma was read from mismatch
+    replicas. The buffer's sink copies its source through the bias
+    mirror, so it counts four groups: the source MS and its replica MP6,
+    the sink MK/ML and the vbn diode MN6/MN7.
     """
     gm1: float                 # S, one pair device
     pair_vt: float             # V, sigma of one pair device, as VT
@@ -168,6 +201,7 @@ class OffsetSources(Checked):
     bias_source_sigma: float   # A, its replica MP6 in the bias mirror
     sink_sigma: float          # A, buffer sink MK/ML
     bias_sink_sigma: float     # A, vbn diode MN6/MN7
+    pair_mean: float           # A, MP1 at out1 less MP2 at load_a, nominal
     mirror_mean: float         # A, output branch less diode branch, nominal
     buffer_mean: float         # A, sink less source, nominal
     dac_midscale: float        # A, i_a - i_b, mean of codes 31 and 32
@@ -177,7 +211,7 @@ class OffsetSources(Checked):
     def terms(self):
         """(mean, sigma) in volts for each source."""
         return {
-            "pair":   (0.0, math.sqrt(2) * self.pair_vt),
+            "pair":   (-self.pair_mean / self.gm1, math.sqrt(2) * self.pair_vt),
             "mirror": (self.mirror_mean / self.gm1,
                        math.sqrt(2) * self.mirror_sigma / self.gm1),
             "buffer": (self.buffer_mean / self.gm1,

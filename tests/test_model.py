@@ -9,9 +9,9 @@ from pathlib import Path
 import pytest
 
 from preamp import benches
-from preamp.model import (BOLTZMANN, Dac, Loop, ModelError, Noise, OffsetSources,
-                          Stages, difference_pct, fit_noise, gain_error, steered,
-                          trimmed)
+from preamp.model import (BOLTZMANN, CommonMode, Dac, Loop, ModelError, Noise,
+                          OffsetSources, Stages, difference_pct, fit_noise, gain_error,
+                          steered, trimmed)
 from preamp.ngspice import SpiceError
 
 
@@ -135,7 +135,7 @@ def test_stages_refuse_a_wrong_sign_or_a_missing_load():
 def sources(**changes):
     values = dict(gm1=100e-6, pair_vt=0.3e-3, mirror_sigma=40e-9, source_sigma=10e-9,
                   bias_source_sigma=10e-9, sink_sigma=20e-9, bias_sink_sigma=20e-9,
-                  mirror_mean=10e-9, buffer_mean=-30e-9, dac_midscale=0)
+                  pair_mean=0, mirror_mean=10e-9, buffer_mean=-30e-9, dac_midscale=0)
     values.update(changes)
     return OffsetSources(**values)
 
@@ -151,11 +151,47 @@ def test_offset_sum_of_sources():
     assert offsets.sigma() == pytest.approx(math.sqrt(2 * (0.09 + 0.16 + 0.01 + 0.04)) * 1e-3)
 
 
+def test_pair_mean_lowers_the_offset_when_mp1_carries_more():
+    # 5 nA more in MP1 raises out1, so the loop answers with vout low
+    more = sources(pair_mean=5e-9)
+    less = sources(pair_mean=-5e-9)
+    assert more.terms()["pair"][0] == pytest.approx(-0.05e-3)
+    assert less.terms()["pair"][0] == pytest.approx(+0.05e-3)
+    assert more.mean() == pytest.approx(-0.25e-3)
+    assert less.mean() == pytest.approx(-0.15e-3)
+    assert more.sigma() == pytest.approx(sources().sigma())
+
+
 def test_offset_refuses_missing_gm():
     with pytest.raises(ModelError):
         sources(gm1=0)
     with pytest.raises(TypeError):
         OffsetSources(gm1=1e-4)
+
+
+# ----------------------------------------------------------------------
+# Common mode
+# ----------------------------------------------------------------------
+
+def test_common_mode_parts_add_up_to_the_rest():
+    parts = CommonMode(rest=-8e-9, balanced=3e-9, symmetric=0.5e-9, g_tail=1e-6)
+    assert parts.imbalance() == pytest.approx(-11e-9)
+    assert parts.asymmetry() == pytest.approx(2.5e-9)
+    assert parts.residual() == pytest.approx(0.5e-9)
+    assert parts.imbalance() + parts.asymmetry() + parts.residual() == pytest.approx(-8e-9)
+
+    # the same figures in the other order swap the signs of the parts
+    swapped = CommonMode(rest=3e-9, balanced=-8e-9, symmetric=0.5e-9, g_tail=1e-6)
+    assert swapped.imbalance() == pytest.approx(11e-9)
+    assert swapped.asymmetry() == pytest.approx(-8.5e-9)
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "1e-9"])
+def test_common_mode_refuses_garbled_figures(bad):
+    with pytest.raises(ModelError):
+        CommonMode(rest=bad, balanced=0, symmetric=0, g_tail=1e-6)
+    with pytest.raises(ModelError):
+        CommonMode(rest=0, balanced=0, symmetric=0, g_tail=0)
 
 
 # ----------------------------------------------------------------------
@@ -348,7 +384,7 @@ def test_bench_loader_refuses_an_absent_bench():
 # ----------------------------------------------------------------------
 
 REST = {"v(vdd)": 1.8, "v(vin)": 0.6, "v(inn)": 0.6, "v(vout)": 0.6, "v(vbp)": 1.0,
-        "v(vbn)": 0.7, "out1": 0.65}
+        "v(vbn)": 0.7, "out1": 0.65, "load_a": 0.6}
 
 
 def linear_runs(bench, tmp_path, monkeypatch, cells="model_linear_stages.spice"):
@@ -374,6 +410,20 @@ def test_block_runs_read_known_norton_figures(tmp_path, monkeypatch):
     assert second["output_gm"] == pytest.approx(-1e-3, rel=1e-6)
     assert second["output_g"] == pytest.approx(0.5e-6, rel=1e-6)
     assert second["stage2_g"] == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_block_runs_split_the_common_mode_current(tmp_path, monkeypatch):
+    bench = load_bench_model()
+    runs = linear_runs(bench, tmp_path, monkeypatch, cells="model_common_mode.spice")
+    rest = dict(REST, **{"v(inn)": 0.5998, "load_a": 0.62})
+
+    first = runs.input_stage(rest, 0)
+    parts = CommonMode(rest=first["input_common_gm"], balanced=first["balanced_common_gm"],
+                       symmetric=first["symmetric_common_gm"], g_tail=1e-6)
+    assert parts.rest == pytest.approx(19e-9, rel=1e-3)
+    assert parts.imbalance() == pytest.approx(2e-9, rel=1e-3)
+    assert parts.asymmetry() == pytest.approx(15e-9, rel=1e-3)
+    assert parts.residual() == pytest.approx(2e-9, rel=1e-3)
 
 
 def test_block_runs_fail_without_their_cells(tmp_path, monkeypatch):

@@ -79,7 +79,7 @@ def test_samples_command_fails_on_an_empty_folder(tmp_path, capsys):
 PARAMETERS = {
     "offsets": {"gm1": 170e-6, "pair_vt": 0.4e-3, "mirror_sigma": 0, "source_sigma": 0,
                 "bias_source_sigma": 0, "sink_sigma": 0, "bias_sink_sigma": 0,
-                "mirror_mean": 0, "buffer_mean": 0, "dac_midscale": 0},
+                "pair_mean": 0, "mirror_mean": 0, "buffer_mean": 0, "dac_midscale": 0},
     "dac": {"unit": 15e-9, "unit_sigma": 0.0, "gm1": 170e-6},
 }
 
