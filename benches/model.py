@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from preamp.benches import load                                       # noqa: E402
+from preamp.benches import bench_current, load                        # noqa: E402
 from preamp.model import (CommonMode, Dac, Loop, ModelError, Noise,   # noqa: E402
                           OffsetSources, Stages, difference_pct, fit_noise,
                           gain_error)
@@ -39,6 +39,7 @@ HEAD = """\
 {mismatch}.include {netlist}
 .include {root}/spice/preamp_amp.spice
 .include {root}/spice/preamp_channel.spice
+.param ibias={ibias}
 """
 
 BOARD = """\
@@ -46,7 +47,7 @@ vdd    vdd   0     {vdd}
 vss    vss   0     0
 vref   vrefs 0     {vref}
 rref   vrefs ref   10
-iref   vdd   iref  5u
+iref   vdd   iref  {ibias}
 riref  vdd   iref  10meg
 ciref  vdd   iref  1p
 vin    vins  0     {vref} ac 1
@@ -438,6 +439,7 @@ class Runs:
 
     def run(self, name, title, body, mismatch=False):
         head = HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT,
+                           ibias=bench_current(),
                            mismatch=".param MC_MM_SWITCH=1\n" if mismatch else "")
         deck = self.folder / f"{name}.sp"
         deck.write_text(head + "\n" + body)

@@ -2,12 +2,15 @@
 
 .include ../spice/preamp_amp.spice
 
+* the board's 5 uA; a run may set another with --at ibias=...
+.param ibias=5u
+
 * supplies and board
 vdd    vdd   0     {vdd}
 vss    vss   0     0
 vref   vrefs 0     {vref}
 rref   vrefs ref   10
-iref   vdd   iref  5u
+iref   vdd   iref  {ibias}
 riref  vdd   iref  10meg
 ciref  vdd   iref  1p
 

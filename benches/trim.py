@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from preamp.benches import bench_current                       # noqa: E402
 from preamp.ngspice import Simulator, SpiceError, read_value   # noqa: E402
 from preamp.trim import BITS, MIDSCALE, TrimError, trim       # noqa: E402
 
@@ -31,7 +32,7 @@ vdd    vdd   0     {supply}
 vss    vss   0     0
 vref   vrefs 0     {{vref}}
 rref   vrefs ref   10
-iref   vdd   iref  5u
+iref   vdd   iref  {bench_current}
 riref  vdd   iref  10meg
 ciref  vdd   iref  1p
 vin    vins  0     {{vref + step}}
@@ -71,6 +72,7 @@ def write_deck(folder, name="trim", temp=None, supply=None, header=None, netlist
         temperature="" if temp is None else f".temp {temp:g}\n",
         netlist=netlist or environment("SIGNOFF_NETLIST"),
         root=ROOT,
+        bench_current=bench_current(),
         bits=" ".join(f"t{bit}=0" for bit in bits),
         supply=f"{{{level}}}" if supply is None else level,
         sources="\n".join(f"vt{bit}   trim{bit} 0     {{{level} * t{bit}}}" for bit in bits),

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import importlib.util
+import os
+import re
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -17,3 +19,11 @@ def load(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def bench_current():
+    """The board's bias current into iref, 5 uA unless the run sets ibias."""
+    value = os.environ.get("SIGNOFF_IBIAS", "5u")
+    if not re.fullmatch(r"\d+(\.\d*)?(e-?\d+|[unp])?", value):
+        raise ValueError(f"ibias is not a current: {value!r}")
+    return value

@@ -373,6 +373,22 @@ def test_group_reads_buses_and_numbered_devices():
         bench.group(devices, "XMQ")
 
 
+def test_bench_current_defaults_to_the_board_and_takes_a_run_setting(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_IBIAS", raising=False)
+    assert benches.bench_current() == "5u"
+    monkeypatch.setenv("SIGNOFF_IBIAS", "4u")
+    assert benches.bench_current() == "4u"
+    monkeypatch.setenv("SIGNOFF_IBIAS", "6e-6")
+    assert benches.bench_current() == "6e-6"
+
+
+@pytest.mark.parametrize("value", ["", "4 u", "ibias", "4u; .end"])
+def test_bench_current_refuses_a_garbled_setting(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_IBIAS", value)
+    with pytest.raises(ValueError):
+        benches.bench_current()
+
+
 def test_bench_loader_refuses_an_absent_bench():
     with pytest.raises(FileNotFoundError):
         benches.load("absent")
