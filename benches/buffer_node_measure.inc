@@ -11,7 +11,7 @@
 let x_rise_lowest = 1e9
 let x_fall_lowest = 1e9
 meas tran x_rise_lowest min v(xdut.xamp.xoutput.x) from=69u  to=90u
-meas tran x_fall_lowest min v(xdut.xamp.xoutput.x) from=129u to=150u
+meas tran x_fall_lowest min v(xdut.xamp.xoutput.x) from=139u to=160u
 let x_min_mv = 1000 * x_rise_lowest
 if x_fall_lowest < x_rise_lowest
   let x_min_mv = 1000 * x_fall_lowest

@@ -4,16 +4,18 @@
 
 .control
 set num_threads=1
-tran 5n 160u
+tran 5n 170u
 wrdata channel_curve.txt v(vout) v(plate)
 
-* settled levels at rest, above ref and below it
-meas tran out_rest avg v(vout) from=40u  to=49u
-meas tran in_rest  avg v(vin)  from=40u  to=49u
-meas tran out_rise avg v(vout) from=60u  to=69u
-meas tran in_rise  avg v(vin)  from=60u  to=69u
-meas tran out_fall avg v(vout) from=120u to=129u
-meas tran in_fall  avg v(vin)  from=120u to=129u
+* settled levels at rest, above ref and twice below it
+meas tran out_rest  avg v(vout) from=40u  to=49u
+meas tran in_rest   avg v(vin)  from=40u  to=49u
+meas tran out_rise  avg v(vout) from=60u  to=69u
+meas tran in_rise   avg v(vin)  from=60u  to=69u
+meas tran out_fall  avg v(vout) from=110u to=119u
+meas tran in_fall   avg v(vin)  from=110u to=119u
+meas tran out_large avg v(vout) from=130u to=139u
+meas tran in_large  avg v(vin)  from=130u to=139u
 
 * gain of each sign from rest, where the input has stepped that way
 if in_rise - in_rest > 1m
@@ -23,21 +25,31 @@ if in_rise - in_rest > 1m
 else
   echo "Error: the input did not step above its rest level at 50 us"
 end
-if in_rest - in_fall > 1m
+
+* The gain row reads the smaller falling step, whose output stays in the
+* linear range. Both steps are refused if the second does not go further
+* below rest than the first, to avoid reading them swapped.
+if in_rest - in_fall > 1m & in_fall - in_large > 1m
   let closed_loop_gain_fall = (out_fall - out_rest) / (in_fall - in_rest)
   echo "closed_loop_gain = $&closed_loop_gain_fall"
   echo "closed_loop_gain_fall = $&closed_loop_gain_fall"
 else
-  echo "Error: the input did not step below its rest level at 100 us"
+  echo "Error: the input did not step below its rest level at 100 us and further at 120 us"
+end
+if in_rest - in_large > 1m & in_fall - in_large > 1m
+  let closed_loop_gain_large = (out_large - out_rest) / (in_large - in_rest)
+  echo "closed_loop_gain_large = $&closed_loop_gain_large"
+else
+  echo "Error: the input did not step further below its rest level at 120 us"
 end
 
 * vout must stay in regulation while the switch is open
 meas tran out_held_rise avg v(vout) from=85u  to=90u
-meas tran out_held_fall avg v(vout) from=145u to=150u
+meas tran out_held_fall avg v(vout) from=155u to=160u
 let shift_rise = abs(v(vout) - out_held_rise)
 let shift_fall = abs(v(vout) - out_held_fall)
 meas tran shift_rise_max max shift_rise from=91u  to=99u
-meas tran shift_fall_max max shift_fall from=151u to=160u
+meas tran shift_fall_max max shift_fall from=161u to=170u
 let open_switch_shift_mv = shift_rise_max * 1e3
 if shift_fall_max > shift_rise_max
   let open_switch_shift_mv = shift_fall_max * 1e3
@@ -82,12 +94,12 @@ let settled_rise_at = 0
 meas tran settled_rise_at when plate_rise_error=1m fall=last from=70u to=90u
 let settling_rise_us = (settled_rise_at - 70u) * 1e6
 
-meas tran plate_fall avg v(plate) from=145u to=150u
+meas tran plate_fall avg v(plate) from=155u to=160u
 let plate_fall_error = abs(v(plate) - plate_fall)
-meas tran late_fall_error max plate_fall_error from=140u to=150u
+meas tran late_fall_error max plate_fall_error from=150u to=160u
 let settled_fall_at = 0
-meas tran settled_fall_at when plate_fall_error=1m fall=last from=130u to=150u
-let settling_fall_us = (settled_fall_at - 130u) * 1e6
+meas tran settled_fall_at when plate_fall_error=1m fall=last from=140u to=160u
+let settling_fall_us = (settled_fall_at - 140u) * 1e6
 
 if late_rise_error >= 1m
   echo "Error: the plate is still moving after 80 us"
@@ -100,10 +112,10 @@ else
   end
 end
 if late_fall_error >= 1m
-  echo "Error: the plate is still moving after 140 us"
+  echo "Error: the plate is still moving after 150 us"
 else
-  if settled_fall_at < 130u
-    echo "Error: the plate never left the 1 mV band after 130 us"
+  if settled_fall_at < 140u
+    echo "Error: the plate never left the 1 mV band after 140 us"
   else
     echo "settling_us = $&settling_fall_us"
     echo "settling_fall_us = $&settling_fall_us"

@@ -163,7 +163,8 @@ def test_buffer_node_missing(tmp_path):
 # Closed-loop gain and settling
 # ----------------------------------------------------------------------
 
-STEP = 0.05                    # V, input step of each sign
+STEP  = 0.05                   # V, rising and large falling input steps
+SMALL = 0.02                   # V, falling input step of the gain row
 TAU  = 0.5                     # us, plate charge through 50k into 10 pF
 EDGE = 0.0005                  # us, half the 1 ns edge of the plate drive
 
@@ -182,13 +183,16 @@ def test_channel_both_signs(tmp_path):
 
     # each level window averages the middle of its 2 mV drift
     rise = ((1.4465 + 1.4485) / 2 - 0.95) / STEP
-    fall = ((0.454 + 0.456) / 2 - 0.95) / -STEP
+    fall = ((0.7506 + 0.7526) / 2 - 0.95) / -SMALL
+    large = ((0.454 + 0.456) / 2 - 0.95) / -STEP
 
     assert not has_error(text)
     assert rise == pytest.approx(9.95)
-    assert fall == pytest.approx(9.9)
+    assert fall == pytest.approx(9.92)
+    assert large == pytest.approx(9.9)
     assert read_value(text, "closed_loop_gain_rise") == pytest.approx(rise, abs=1e-4)
     assert read_value(text, "closed_loop_gain_fall") == pytest.approx(fall, abs=1e-4)
+    assert read_value(text, "closed_loop_gain_large") == pytest.approx(large, abs=1e-4)
     assert values(text, "closed_loop_gain") == pytest.approx([rise, fall], abs=1e-4)
 
     assert read_value(text, "settling_rise_us") == pytest.approx(RISE_SETTLING, abs=0.002)
@@ -231,7 +235,8 @@ def test_channel_inverted_with_kick(tmp_path):
     text = simulate(tmp_path, "channel_measure.inc", "channel_kick")
 
     rise = (0.95 - (1.4465 + 1.4485) / 2) / STEP
-    fall = (1.9425 - (1.4465 + 1.4485) / 2) / -STEP
+    fall = (1.6459 - (1.4465 + 1.4485) / 2) / -SMALL
+    large = (1.9425 - (1.4465 + 1.4485) / 2) / -STEP
 
     # The pulse is short against tau, so it acts as 10 mV added at its
     # centroid. Both errors then decay with tau, and the charge error
@@ -244,8 +249,10 @@ def test_channel_inverted_with_kick(tmp_path):
 
     assert not has_error(text)
     assert rise == pytest.approx(-9.95)
-    assert fall == pytest.approx(-9.9)
+    assert fall == pytest.approx(-9.92)
+    assert large == pytest.approx(-9.9)
     assert values(text, "closed_loop_gain") == pytest.approx([rise, fall], abs=1e-4)
+    assert read_value(text, "closed_loop_gain_large") == pytest.approx(large, abs=1e-4)
     assert values(text, "settling_us") == pytest.approx([settling, discharge], abs=0.002)
     assert read_value(text, "settling_rise_us") == pytest.approx(settling, abs=0.002)
     assert read_value(text, "settling_fall_us") == pytest.approx(discharge, abs=0.002)
@@ -298,8 +305,30 @@ def test_channel_missing_falling_window(tmp_path):
 
     assert values(text, "closed_loop_gain") == pytest.approx([9.95], abs=1e-4)
     assert not printed(text, "closed_loop_gain_fall")
+    assert not printed(text, "closed_loop_gain_large")
     assert not printed(text, "settling_fall_us")
     assert len(values(text, "settling_us")) == 1
+    assert has_error(text)
+
+
+# The large step taken first would put vout below the linear range in
+# the gain row, so neither falling gain is read.
+def test_channel_falling_steps_swapped(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_fall_swapped")
+
+    assert values(text, "closed_loop_gain") == pytest.approx([9.95], abs=1e-4)
+    assert not printed(text, "closed_loop_gain_fall")
+    assert not printed(text, "closed_loop_gain_large")
+    assert values(text, "settling_us") == pytest.approx([RISE_SETTLING, FALL_SETTLING], abs=0.002)
+    assert has_error(text)
+
+
+def test_channel_missing_small_falling_step(tmp_path):
+    text = simulate(tmp_path, "channel_measure.inc", "channel_fall_direct")
+
+    assert values(text, "closed_loop_gain") == pytest.approx([9.95], abs=1e-4)
+    assert not printed(text, "closed_loop_gain_fall")
+    assert read_value(text, "closed_loop_gain_large") == pytest.approx(9.9, abs=1e-4)
     assert has_error(text)
 
 

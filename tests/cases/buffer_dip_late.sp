@@ -7,8 +7,8 @@
 * windows and deepest after each has ended
 .subckt output_stage
 vx     x     0     pwl(0 0.9 71u 0.9 71.5u -0.15 72u 0.9 79u 0.9 79.5u -0.1 80u 0.9
-+                      94u 0.9 94.5u -0.5 95u 0.9 131u 0.9 131.5u -0.25 132u 0.9
-+                      154u 0.9 154.5u -0.5 155u 0.9)
++                      94u 0.9 94.5u -0.5 95u 0.9 141u 0.9 141.5u -0.25 142u 0.9
++                      164u 0.9 164.5u -0.5 165u 0.9)
 .ends output_stage
 
 .subckt amplifier
@@ -22,5 +22,5 @@ xamp   amplifier
 xdut   channel
 
 .control
-tran 50n 160u
+tran 50n 170u
 .endc

@@ -7,5 +7,5 @@ vout   vout  0     pwl(0 0.6 70u 0.6 70.5u 0.1 72u 0.6)
 rload  vout  0     1k
 
 .control
-tran 50n 160u
+tran 50n 170u
 .endc

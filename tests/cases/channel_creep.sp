@@ -7,13 +7,15 @@ vsupply vdd  0     pwl(0 0 5u 1.8)
 ibias  0     irefs pwl(0 0 15u 0 15.1u 5u)
 viref  irefs 0     0
 
-vstep  vin   0     pwl(0 0.6 50u 0.6 50.01u 0.65 100u 0.65 100.01u 0.55)
-vgain  vout  0     pwl(0 0 5u 0.95 50u 0.95 50.01u 1.4475 100u 1.4475 100.01u 0.4525)
+vstep  vin   0     pwl(0 0.6 50u 0.6 50.01u 0.65 100u 0.65 100.01u 0.58
++                      120u 0.58 120.01u 0.55)
+vgain  vout  0     pwl(0 0 5u 0.95 50u 0.95 50.01u 1.4475 100u 1.4475 100.01u 0.751
++                      120u 0.751 120.01u 0.4525)
 
 * The creep passes through the 85-90 us average near 87.5 us, so a last
 * entry into the 1 mV band exists even though the plate never settles.
 * The second connection settles.
 vcharge drive 0    pwl(0 0.2 70u 0.2 70.001u 1.1 90u 1.12 100u 1.12
-+                      100.001u 1.8 130u 1.8 130.001u 0.4)
++                      100.001u 1.8 140u 1.8 140.001u 0.4)
 rcharge drive plate 50k
 csample plate 0    10p

@@ -7,8 +7,10 @@ vsupply vdd  0     pwl(0 0 5u 1.8)
 ibias  0     irefs pwl(0 0 15u 0 15.1u 5u)
 viref  irefs 0     0
 
-vstep  vin   0     pwl(0 0.6 50u 0.6 50.01u 0.65 100u 0.65 100.01u 0.55)
-vgain  vout  0     pwl(0 0 5u 0.95 50u 0.95 50.01u 1.4475 100u 1.4475 100.01u 0.4525)
+vstep  vin   0     pwl(0 0.6 50u 0.6 50.01u 0.65 100u 0.65 100.01u 0.58
++                      120u 0.58 120.01u 0.55)
+vgain  vout  0     pwl(0 0 5u 0.95 50u 0.95 50.01u 1.4475 100u 1.4475 100.01u 0.751
++                      120u 0.751 120.01u 0.4525)
 
 * no preset, so the plate holds the first sample through the second
 * connection

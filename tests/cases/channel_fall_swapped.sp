@@ -1,0 +1,18 @@
+* channel_fall_swapped: falling steps in the wrong order
+* ----------------------------------------------------------------------
+* channel_fall_swapped.sp  50 mV below ref at 100 us, 20 mV at 120 us
+* ----------------------------------------------------------------------
+
+vsupply vdd  0     pwl(0 0 5u 1.8)
+ibias  0     irefs pwl(0 0 15u 0 15.1u 5u)
+viref  irefs 0     0
+
+vstep  vin   0     pwl(0 0.6 50u 0.6 50.01u 0.65 100u 0.65 100.01u 0.55
++                      120u 0.55 120.01u 0.58)
+vgain  vout  0     pwl(0 0 5u 0.95 50u 0.95 50.01u 1.4475 100u 1.4475 100.01u 0.4525
++                      120u 0.4525 120.01u 0.751)
+
+vcharge drive 0    pwl(0 0.2 70u 0.2 70.001u 1.1 100u 1.1 100.001u 1.8
++                      140u 1.8 140.001u 0.4)
+rcharge drive plate 50k
+csample plate 0    10p
