@@ -126,11 +126,11 @@ op-point: netlist
 	sed 's#@PDK_ROOT@#$(PDK_ROOT)#' checks/op_point.sp > build/checks/op_point.sp
 	cd build/checks && ngspice -b op_point.sp | sed -n '/^v(vout)/,$$p'
 
-# incremental gain over the output swing at the five sign-off corners,
-# with its plot in doc/output_range.png
+# incremental gain over the output swing at the five sign-off corners and
+# the crossings, with its plot in doc/output_range.png
 output-range: netlist layout
 	@mkdir -p build/output-range
-	signoff sim checks/checks.toml output_range --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	signoff sim checks/checks.toml output_range --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) \
 	  -j $(JOBS) --out build/output-range/run > build/output-range/run.log 2>&1 || { tail -5 build/output-range/run.log; exit 1; }
 	$(PYTHON) plots/output_range.py build/output-range/run/spec/output_range --plot doc/output_range.png
 

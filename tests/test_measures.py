@@ -404,6 +404,14 @@ def test_output_range_reader(tmp_path):
     assert max(slope) == pytest.approx(9.98, abs=1e-3)
 
 
+# the worst low end is the highest, the worst high end the lowest
+@pytest.mark.parametrize("first, second", [("tt", "fs_1v98_hot_low"), ("fs_1v98_hot_low", "tt")])
+def test_output_range_worst_ends(first, second):
+    found = {first: ((10, 0.14, 1.30), None), second: ((10, 0.36, 1.84), None)}
+
+    assert output_range_script().worst(found) == (second, first)
+
+
 def test_output_range_reader_fails_without_ends(tmp_path):
     text = simulate(tmp_path, RANGE, "output_range_linear")
     (tmp_path / "run.log").write_text(text)
