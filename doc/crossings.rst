@@ -48,38 +48,115 @@ from their extracted layouts (capacitance only), and bias_mirror,
 amp_output and feedback_network from their schematics with the
 estimated wire loads.
 
-================== ===== ===== ===== ===== ===== ===== ====== ====== ===== ===== ===== ===== =====
-Corner             A0    UGB   PM 1  PM 10 Noise Rest  Gain   Gain   Settl Pair  Tail  x min CMRR
-                   (dB)  (MHz) (deg) (deg) (uV)  (uV)  rise   fall   (us)  (mV)  (mV)  (mV)  (dB)
-================== ===== ===== ===== ===== ===== ===== ====== ====== ===== ===== ===== ===== =====
-ff_1v62_hot_low    76.6  5.89  65.3  79.7  3.71  0.79  9.973  9.894  1.57  215   463   179   57.1
-ss_1v62_cold_low   81.2  7.23  68.0  79.4  3.03  0.65  9.986  9.970  1.38  461   203   351   85.9
-ff_1v98_cold_high  81.8  5.79  76.8  78.7  2.69  0.57  9.990  9.971  1.60  311   720   227   74.9
-fs_1v62_hot_high   70.5  4.61  76.3  79.9  3.28  0.90  10.024 9.748  1.85  93    518   92    43.1
-fs_1v98_hot_low    69.5  5.55  64.3  79.7  3.84  0.86  9.927  9.582  1.58  109   876   123   42.4
-fs_1v98_cold_low   77.8  6.43  64.4  79.0  3.28  0.71  9.976  9.929  1.42  217   776   245   58.3
-sf_1v62_hot_high   82.0  5.66  79.0  79.5  2.92  0.61  9.990  9.961  1.75  438   251   220   79.8
-sf_1v98_hot_low    80.4  6.59  66.7  79.5  3.45  0.73  9.986  9.955  1.50  453   608   247   81.4
-sf_1v98_cold_low   81.6  7.50  68.2  79.1  2.97  0.63  9.987  9.971  1.36  561   508   365   89.6
-================== ===== ===== ===== ===== ===== ===== ====== ====== ===== ===== ===== ===== =====
+================== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Corner             A0    UGB   PM 1  PM 10 Noise Rest  Pair  Tail  CMRR
+                   (dB)  (MHz) (deg) (deg) (uV)  (uV)  (mV)  (mV)  (dB)
+================== ===== ===== ===== ===== ===== ===== ===== ===== =====
+ff_1v62_hot_low    76.6  5.89  65.3  79.7  3.71  0.79  215   463   57.1
+ss_1v62_cold_low   81.2  7.23  68.0  79.4  3.03  0.65  461   203   85.9
+ff_1v98_cold_high  81.8  5.79  76.8  78.7  2.69  0.57  311   720   74.9
+fs_1v62_hot_high   70.5  4.61  76.3  79.9  3.28  0.90  93    518   43.1
+fs_1v98_hot_low    69.5  5.55  64.3  79.7  3.84  0.86  109   876   42.4
+fs_1v98_cold_low   77.8  6.43  64.4  79.0  3.28  0.71  217   776   58.3
+sf_1v62_hot_high   82.0  5.66  79.0  79.5  2.92  0.61  438   251   79.8
+sf_1v98_hot_low    80.4  6.59  66.7  79.5  3.45  0.73  453   608   81.4
+sf_1v98_cold_low   81.6  7.50  68.2  79.1  2.97  0.63  561   508   89.6
+================== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 PM 1 is the unity-gain margin, PM 10 the margin of the gain-of-10 loop,
 Noise the worst of trim codes 0, 32 and 63, Rest the noise of every
-source outside amp_input at code 32, Gain rise and fall the closed-loop
-gain for the rising and the falling 50 mV step, Settl the slower of the
-two settling times, Pair and Tail the pair_headroom and tail_headroom
-figures, and x min the lowest buffer node while the switch connects a
-plate at 0 V.
+source outside amp_input at code 32, and Pair and Tail the pair_headroom
+and tail_headroom figures.
 
-Every row held at every CI corner also holds at every crossing corner,
-except the closed-loop gain of the falling step, which the specification
-holds at tt alone. The tightest of the others are the DC gain (69.5 dB
-against 66 dB), the UGB (4.61 MHz against 4 MHz), the pair margin (93 mV
-against the 80 mV of the project row) and the noise outside amp_input
-(0.90 uVrms against 1.2 uVrms), all at fs. The CMRR falls to 42 dB at
-fs, where the pair devices' VSD differ most. The specification sets CMRR
-at typical only, where it reads 85.7 dB, so the crossings print it
-without a bound.
+Every row held at every CI corner also holds at every crossing corner.
+The tightest are the DC gain (69.5 dB against 66 dB), the UGB (4.61 MHz
+against 4 MHz), the pair margin (93 mV against the 80 mV of the project
+row) and the noise outside amp_input (0.90 uVrms against 1.2 uVrms), all
+at fs. The CMRR falls to 42 dB at fs, where the pair devices' VSD differ
+most. The specification sets CMRR at typical only, where it reads
+85.7 dB, so the crossings print it without a bound.
+
+2.1 Channel bench
+-----------------
+
+The channel bench reads the closed-loop gain from a 50 mV rising step
+and a 20 mV falling step, and settles the 10 pF plate after a 50 mV
+falling step. The following table gives its figures from `signoff sim
+crossings/crossings.toml channel --corner` with the nine crossing corners
+(-j 3) on this revision, on the same mix of extracted and schematic
+cells as above.
+
+================== ====== ====== ====== ===== ===== ======== ===== =====
+Corner             Gain   Gain   Gain   Settl Settl Power-up x min Shift
+                   rise   fall   50 mV  rise  fall  (us)     (mV)  (uV)
+                                        (us)  (us)
+================== ====== ====== ====== ===== ===== ======== ===== =====
+ff_1v62_hot_low    9.973  9.961  9.901  1.57  0.73  10.01    179   29.4
+ss_1v62_cold_low   9.986  9.985  9.970  1.38  0.21  10.54    351   0.3
+ff_1v98_cold_high  9.990  9.989  9.971  1.60  0.73  10.09    227   0.8
+fs_1v62_hot_high   10.024 10.041 9.807  1.85  1.02  10.00    92    32.0
+fs_1v98_hot_low    9.927  9.855  9.648  1.58  0.89  9.54     123   54.0
+fs_1v98_cold_low   9.976  9.965  9.930  1.42  0.71  9.82     245   0.2
+sf_1v62_hot_high   9.990  9.988  9.961  1.75  0.30  10.38    220   0.5
+sf_1v98_hot_low    9.986  9.984  9.955  1.50  0.10  9.96     247   0.8
+sf_1v98_cold_low   9.987  9.985  9.971  1.36  0.09  10.41    365   0.1
+================== ====== ====== ====== ===== ===== ======== ===== =====
+
+Gain rise and fall are the closed_loop_gain figures, Gain 50 mV the
+large-signal gain of the falling step that the plate settles after,
+Settl the settling time of each sign, Power-up the time from iref to
+vout within 1 mV of rest, x min the lowest buffer node while the switch
+connects a plate at 0 V, and Shift the largest move of vout once the
+switch opens.
+
+Every channel row holds at every crossing corner except the closed-loop
+gain at fs_1v98_hot_low, which the specification holds at tt alone. The
+gain at that corner is 9.886 at ref and rises with vout by about 1.9%
+from the low end of the linear range to 1.6 V (section 2.2), so the
+20 mV falling step reads 9.855 and the rising step 9.927. The longest
+settling (1.85 us against 5 us) and the lowest buffer node (92 mV against
+-300 mV) are both at fs_1v62_hot_high.
+
+2.2 Linear output range
+-----------------------
+
+`make output-range` sweeps the closed-loop channel's input at code 32
+and takes the linear output range as the span of vout over which the
+incremental gain stays within 1% of its value at ref. The following table
+gives the range from that run on this revision (the same cell mix),
+together with the levels of vout that the channel bench reaches 20 mV
+below ref and 50 mV above it, and their distance to each end. The
+sign-off corners are from `signoff sim signoff/preamp.toml channel
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the crossings from the run
+of section 2.1.
+
+================== ======= ====== ====== ======= ====== ======= ======
+Corner             Gain    Low    High   vout at Above  vout at Below
+                   at ref  end    end    -20 mV  low    +50 mV  high
+                           (V)    (V)    (V)     (mV)   (V)     (mV)
+================== ======= ====== ====== ======= ====== ======= ======
+tt                 9.986   0.136  1.656  0.398   263    1.097   558
+ss_cold            9.990   0.121  1.486  0.397   276    1.097   390
+ss_hot             9.990   0.147  1.466  0.396   249    1.095   371
+ff_cold            9.981   0.131  1.840  0.400   269    1.099   741
+ff_hot             9.967   0.180  1.822  0.400   221    1.098   724
+ff_1v62_hot_low    9.966   0.179  1.461  0.400   221    1.098   363
+ss_1v62_cold_low   9.985   0.124  1.482  0.400   276    1.099   383
+ff_1v98_cold_high  9.990   0.127  1.844  0.397   270    1.096   747
+fs_1v62_hot_high   10.036  0.214  1.433  0.391   177    1.093   340
+fs_1v98_hot_low    9.886   0.358  1.836  0.406   48     1.099   737
+fs_1v98_cold_low   9.970   0.155  1.841  0.401   246    1.099   742
+sf_1v62_hot_high   9.989   0.142  1.467  0.396   255    1.096   372
+sf_1v98_hot_low    9.985   0.146  1.822  0.399   253    1.098   724
+sf_1v98_cold_low   9.986   0.123  1.841  0.400   277    1.099   742
+================== ======= ====== ====== ======= ====== ======= ======
+
+The highest low end is 0.358 V at fs_1v98_hot_low and the lowest high
+end 1.433 V at fs_1v62_hot_high. Both steps of the gain row keep vout
+inside the range at every corner, the falling one by 48 mV at
+fs_1v98_hot_low. At that corner the gain is not flat inside the range
+but rises steadily with vout, which sets the low end well above the
+0.12 to 0.18 V of the sign-off corners.
 
 3 Failures met
 ==============
@@ -89,14 +166,15 @@ UGB of 3.81 MHz and a CMRR of 27 dB at fs_1v62_hot_high, with the pair
 34 mV from saturation (section 14 of doc/failures.rst). The project row
 pair_headroom keeps that case covered at the CI corners.
 
-The falling step takes vout to 0.1 V, below the output stage's linear
-range, and its gain reads 9.582 at fs_1v98_hot_low, 9.748 at
-fs_1v62_hot_high and 9.894 at ff_1v62_hot_low, below the 9.9 that the
-specification holds at tt, where it reads 9.963. At fs the NMOS M6 is
-slow, so it needs more VDS for the same current and leaves the linear
-range higher. No circuit change was made (doc/failures.rst, note 23),
-and the datasheet gives the linear output range as an operating
-condition.
+The channel bench first read its falling gain from a 50 mV step, which
+takes vout to 0.1 V, below the output stage's linear range. That gain
+read 9.582 at fs_1v98_hot_low, 9.748 at fs_1v62_hot_high and 9.894 at
+ff_1v62_hot_low (doc/failures.rst, note 23). The gain row now reads a
+20 mV falling step, and the 50 mV step is kept for the plate's settling
+and printed as closed_loop_gain_large. With the plate preset to vdd
+during the falling level windows, the 20 mV step still read 9.780 at
+fs_1v98_hot_low against 9.855 from the DC sweep, through leakage of the
+open switch (doc/failures.rst, note 25).
 
 With the buffer bias degenerated, the noise outside amp_input first read
 1.223 uVrms at fs_1v62_hot_high, above the project row's 1.2 uVrms, from

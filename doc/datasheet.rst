@@ -103,17 +103,28 @@ Temperature                         0        27       70       C
 Bias current into iref                       5                 uA
 Reference on ref                             0.6               V
 Load on vout, sampling capacitor             10                pF
-Linear output, vout                 0.18              1.47     V
+Linear output, vout                 0.36              1.43     V
 =================================== ======== ======== ======== ======
 
 The linear output is the range over which the incremental gain stays
-within 1% of its value at ref, taken at the worst corner from run H,
-`make output-range`. The range ends at 0.12 to 0.18 V below and at 1.47
-to 1.84 V above, over the five sign-off corners, so a signal may swing
-0.42 V below ref and 0.87 V above it. The channel bench steps the input
-by 50 mV each way, so its falling step takes vout to 0.1 V, just below
-that range, where the gain is compressed by about 0.25% at tt (section
-4.2).
+within 1% of its value at ref. Run H, `make output-range`, sweeps the
+closed-loop channel at the five sign-off corners and at the nine crossing
+corners of section 4.3, and the table gives the narrowest range over all
+of them. Over the sign-off corners alone the range ends at 0.12 to 0.18 V
+below and at 1.47 to 1.84 V above. The low end rises to 0.358 V at fs,
+1.98 V, 70 C with low passives, and the high end falls to 1.433 V at fs,
+1.62 V, 70 C with high passives (doc/crossings.rst lists every corner). A
+signal may therefore swing 0.24 V below ref and 0.83 V above it at every
+corner.
+
+The channel bench reads the falling closed-loop gain 20 mV below ref. That
+step takes vout to 0.39 to 0.41 V, at least 48 mV above the low end at
+every corner, which is twice the 22 mV by which a 3 sigma untrimmed
+offset at tt moves the output. A 25 mV step would take vout to 0.356 V at
+fs, 1.98 V, 70 C, below the range. The bench keeps a 50 mV falling step
+for the settling and open-switch rows. It takes vout to 0.1 V, below the
+range, where the gain falls 0.23% short of its value at ref at tt and
+2.4% short at fs, 1.98 V, 70 C (runs I and J against run H).
 
 4.2 Electrical characteristics
 ------------------------------
@@ -130,8 +141,11 @@ run C `make trim-yield`, run D the model bench at the five corners
 (`signoff sim signoff/preamp.toml model --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot`), run E `signoff run
 signoff/core.toml`, run F `make trim-drift`, run G the trim transfer at
-tt over temperature and supply (section 8.3), and run H `make
-output-range`, all on this revision.
+tt over temperature and supply (section 8.3), run H `make output-range`,
+run I the channel bench at the five corners (`signoff sim
+signoff/preamp.toml channel --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`)
+and run J the same bench at the nine crossing corners (`signoff sim
+crossings/crossings.toml channel`), all on this revision.
 
 ============================================ =========== ======== ======== ======== ====== ============ ===
 Parameter                                    Limit       Min      Typ      Max      Unit   Source       Run
@@ -141,8 +155,9 @@ Unity-gain bandwidth, 10 pF                  >= 4        5.49     6.13     6.71 
 Phase margin, unity gain, 0.6 V, 10 pF       >= 60       64.8     72.3     79.3     deg    extracted    A
 Phase margin, gain of 10, 10 pF              >= 60       79.0     79.2     79.5     deg    extracted    A
 CMRR at DC (stretch)                         >= 80                85.7              dB     extracted    A
-Closed-loop gain, rising step                9.9 to 10.1          9.987             V/V    extracted    A
-Closed-loop gain, falling step               9.9 to 10.1          9.963             V/V    extracted    A
+Closed-loop gain, 50 mV rising step          9.9 to 10.1          9.987             V/V    extracted    I
+Closed-loop gain, 20 mV falling step         9.9 to 10.1          9.985             V/V    extracted    I
+Closed-loop gain, 50 mV falling step                     9.900    9.963    9.975    V/V    extracted    I
 Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.951             10.015   V/V    extracted    A
 Closed-loop gain, 3 sigma over 200 seeds                 9.956             10.015   V/V    extracted    B
 Input noise, 0.5 to 150 Hz, worst code       <= 6        2.56     3.02     3.70     uVrms  extracted    A
@@ -163,6 +178,11 @@ Model gain error against the transistors     within 10%  -0.00001 0.00005  0.000
 First-stage transconductance                 >= 110      147               178      uS     extracted    E
 Trim DAC DNL, 20 seeds                       <= 1                          0.48     LSB    extracted    E
 ============================================ =========== ======== ======== ======== ====== ============ ===
+
+The closed-loop gain row reads the rising step and the 20 mV falling
+step, both inside the linear output range. The 50 mV falling step takes
+vout below that range, and its gain is given only to show the compression
+there.
 
 The noise row takes the worst of trim codes 0, 32 and 63. At codes 0 and
 63 the noise of vbt no longer cancels between the DAC's two outputs, so
@@ -206,9 +226,11 @@ ff_hot     3.47 uVrms       0.79 uVrms       3.56 uVrms
 The binding rows also hold at nine crossing corners (fast at 1.62 V and
 hot, slow with low passives, and the PDK's skewed fs and sf sets), which
 doc/crossings.rst lists from `make crossings`. Three figures move there
-beyond what the specification holds at tt. The falling step's gain, with
-vout at 0.1 V below the linear output range, reads down to 9.582 at fs,
-1.98 V, 70 C (section 4.1).
+beyond what the specification holds at tt. At fs, 1.98 V, 70 C with low
+passives the closed-loop gain is 9.886 at ref, and its incremental gain
+rises with vout from 1% below that at 0.36 V to 0.9% above it at 1.6 V
+(Figure 6). The 20 mV falling step therefore reads 9.855 there and the
+rising step 9.927 (run J).
 
 The closed-loop gain depends on the common-mode term at the fs corner and
 70 C, where the pair's output conductance takes the CMRR to about 43 dB.
@@ -319,8 +341,9 @@ unless its legend names another corner.
 .. figure:: output_range.png
 
    Figure 6. Incremental closed-loop gain against vout, code 32, at the
-   five sign-off corners, from run H. The dashed lines are 1% from the
-   gain at ref.
+   five sign-off corners (solid) and the nine crossing corners (dashed),
+   from run H. The two crossings that set the ends of the range are
+   named, and the dotted lines are 1% from the gain at ref.
 
 6 Theory of operation
 =====================

@@ -385,3 +385,27 @@ Cause: the rest window was placed for a bias present from time zero.
 Fix: the rising step moved from 40 to 50 us, so its rest window starts
 after power-up at every corner. Power-up now ends 9.7 to 10.6 us after
 iref arrives.
+
+25 Preset plate leaking into the falling levels
+===============================================
+
+Seen: with the falling gain read 20 mV below ref, the channel bench gave
+9.780 at fs, 1.98 V, 70 C with low passives, 9.980 at fs, 1.62 V, 70 C
+with high passives and 9.951 at ff_hot (`signoff sim
+crossings/crossings.toml channel` and `signoff sim signoff/preamp.toml
+channel`), against 9.855, 10.041 and 9.962 between the same input levels
+in the DC sweep of `make output-range`. The rising step agreed within
+0.0001 at every corner.
+
+Cause: the plate was preset to vdd from 100 us, through both falling
+level windows. With vout at 0.4 V the open transmission gate's low-VT
+PMOS has its gate and source at vdd and 1.6 V across it. Its leakage with
+the fast PMOS at 70 C raised vout by up to 1.5 mV through the loop's
+output resistance. At tt the gain moved by less than 0.0001.
+
+Fix: the vdd preset now runs from 139.1 to 139.9 us, just before the
+second connection, and the plate holds its first sample near 1.1 V
+through the level windows. Every gain reading then agrees with the sweep
+within 0.0001 at the five CI corners and the nine crossings. The settling
+times are unchanged except the falling one at ss_1v62_cold_low, which
+moved from 0.08 to 0.21 us because its tail runs close to the 1 mV band.

@@ -126,9 +126,9 @@ trim-yield` trims 10,000 parts drawn from the model, `make
 mismatch-200` runs the trim bench over 200 seeds, and `make trim-drift`
 reads the 20 trimmed seeds at 0 and 70 C and at 1.62 and 1.98 V. `make
 output-range` sweeps the closed-loop channel for its linear output range
-at the five sign-off corners. `make plots` runs the
-benches behind the datasheet's plots and rewrites them in doc/, with the
-layout pictures. `make pair-op` and `make op-point` print the operating
+at the five sign-off corners and the nine crossing corners. `make plots`
+runs the benches behind the datasheet's plots and rewrites them in doc/,
+with the layout pictures. `make pair-op` and `make op-point` print the operating
 points quoted in doc/design.rst.
 
 The leaf schematics of bias_mirror, amp_input and amp_output are drawn in
