@@ -21,7 +21,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 MAGIC    := magic -dnull -noconsole \
             -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range pair-op op-point clean
+.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range cmrr-bias pair-op op-point clean
 
 all: netlist layout
 
@@ -98,8 +98,8 @@ sim: netlist layout
 # each block's shortest bench at the corners that CI leaves out
 CROSSINGS := ff_1v62_hot_low,ss_1v62_cold_low,ff_1v98_cold_high,fs_1v62_hot_high,fs_1v98_hot_low,fs_1v98_cold_low,sf_1v62_hot_high,sf_1v98_hot_low,sf_1v98_cold_low
 crossings: netlist layout
-	signoff sim crossings/crossings.toml openloop unity_loop channel_loop noise channel \
-	  --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim crossings/crossings.toml openloop unity_loop channel_loop noise channel model \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
 
 # the model's parameters at tt, and 10,000 modelled parts trimmed
@@ -113,6 +113,13 @@ mismatch-200: netlist layout
 	signoff sim signoff/preamp.toml trim --corner tt --samples 200 -j $(JOBS) \
 	  --out build/mismatch-200/run > build/mismatch-200.log 2>&1 || { tail -5 build/mismatch-200.log; exit 1; }
 	$(PYTHON) -m preamp.samples build/mismatch-200/run/spec/trim | tee build/mismatch-200/summary.txt
+
+# CMRR and the model's common-mode split at tt over the bench current's
+# tolerance of 20%
+cmrr-bias: netlist layout
+	signoff sim signoff/preamp.toml openloop model --corner tt --at ibias=4u,5u,6u \
+	  -j $(JOBS) --out build/cmrr-bias/run > build/cmrr-bias.log 2>&1 || { tail -5 build/cmrr-bias.log; exit 1; }
+	cd build/cmrr-bias/run/spec/model && grep -E '^(cmrr_db|cm_[a-z]+_ns|out1_load_a_mv|tail_g_ns) ' */command.log
 
 # one pair device at ss, 1.62 V and 0 C, the headroom check made before sizing
 pair-op:

@@ -42,8 +42,8 @@ VGS6 are largest.
 
 The following table gives the figures of one run on this revision,
 `signoff sim crossings/crossings.toml openloop unity_loop channel_loop
-noise channel --corner` with the nine crossing corners (the command of
-`make crossings`, run with -j 5). amp_input and trim_dac are simulated
+noise channel model --corner` with the nine crossing corners (the command
+of `make crossings`, run with -j 3). amp_input and trim_dac are simulated
 from their extracted layouts (capacitance only), and bias_mirror,
 amp_output and feedback_network from their schematics with the
 estimated wire loads.
@@ -74,17 +74,22 @@ against 4 MHz), the pair margin (93 mV against the 80 mV of the project
 row) and the noise outside amp_input (0.90 uVrms against 1.2 uVrms), all
 at fs. The CMRR falls to 42 dB at fs, where the pair devices' VSD differ
 most. The specification sets CMRR at typical only, where it reads
-85.7 dB, so the crossings print it without a bound.
+85.7 dB, so the crossings print it without a bound. The model bench's
+split of the common-mode current at these corners is in the datasheet,
+section 4.3.
+
+The model rows hold at every crossing as well. The model's gain error
+differs from the transistors' by 0.0018% at most (sf_1v62_hot_high),
+and its untrimmed mean lies within 0.0078 mV of the nominal channel's
+(fs_1v98_hot_low), against the 0.02 mV of the model_offset row.
 
 2.1 Channel bench
 -----------------
 
 The channel bench reads the closed-loop gain from a 50 mV rising step
 and a 20 mV falling step, and settles the 10 pF plate after a 50 mV
-falling step. The following table gives its figures from `signoff sim
-crossings/crossings.toml channel --corner` with the nine crossing corners
-(-j 3) on this revision, on the same mix of extracted and schematic
-cells as above.
+falling step. The following table gives its figures from the same run,
+on the same mix of extracted and schematic cells.
 
 ================== ====== ====== ====== ===== ===== ======== ===== =====
 Corner             Gain   Gain   Gain   Settl Settl Power-up x min Shift

@@ -12,7 +12,7 @@ autumn-preamp: trimmed gain-of-10 biopotential preamplifier, SKY130
 - Closed-loop gain of 10 (9.987 at tt) set by ten matched res_high_po units
 - Input noise of 2.88 uVrms from 0.5 to 150 Hz at tt and midscale, 3.70 uVrms
   worst over the corners and the trim codes
-- Input offset within 0.12 mV after trim over 200 mismatch seeds, from
+- Input offset within 0.11 mV after trim over 200 mismatch seeds, from
   0.63 mV sigma before trim
 - 6-bit offset trim with a 0.181 mV step, set through static CMOS pins
 - Drives a SAR converter's 10 pF sampling capacitor directly, settling to
@@ -125,7 +125,7 @@ offset at tt moves the output. A 25 mV step would take vout to 0.356 V at
 fs, 1.98 V, 70 C, below the range. The bench keeps a 50 mV falling step
 for the settling and open-switch rows. It takes vout to 0.1 V, below the
 range, where the gain falls 0.23% short of its value at ref at tt and
-2.4% short at fs, 1.98 V, 70 C (runs I and J against run H).
+2.4% short at fs, 1.98 V, 70 C (runs A and J against run H).
 
 4.2 Electrical characteristics
 ------------------------------
@@ -143,10 +143,9 @@ run C `make trim-yield`, run D the model bench at the five corners
 tt,ss_cold,ss_hot,ff_cold,ff_hot`), run E `signoff run
 signoff/core.toml`, run F `make trim-drift`, run G the trim transfer at
 tt over temperature and supply (section 8.3), run H `make output-range`,
-run I the channel bench at the five corners (`signoff sim
-signoff/preamp.toml channel --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`)
-and run J the same bench at the nine crossing corners (`signoff sim
-crossings/crossings.toml channel`), all on this revision.
+run J `make crossings`, which runs the channel bench, the model and the
+shortest benches at the nine crossing corners, and run K `make
+cmrr-bias`, all on this revision.
 
 ============================================ =========== ======== ======== ======== ====== ============ ===
 Parameter                                    Limit       Min      Typ      Max      Unit   Source       Run
@@ -156,9 +155,9 @@ Unity-gain bandwidth, 10 pF                  >= 4        5.49     6.13     6.71 
 Phase margin, unity gain, 0.6 V, 10 pF       >= 60       64.8     72.3     79.3     deg    extracted    A
 Phase margin, gain of 10, 10 pF              >= 60       79.0     79.2     79.5     deg    extracted    A
 CMRR at DC (stretch)                         >= 80                85.7              dB     extracted    A
-Closed-loop gain, 50 mV rising step          9.9 to 10.1          9.987             V/V    extracted    I
-Closed-loop gain, 20 mV falling step         9.9 to 10.1          9.985             V/V    extracted    I
-Closed-loop gain, 50 mV falling step                     9.900    9.963    9.975    V/V    extracted    I
+Closed-loop gain, 50 mV rising step          9.9 to 10.1 9.974    9.987    9.990    V/V    extracted    A
+Closed-loop gain, 20 mV falling step         9.9 to 10.1 9.962    9.985    9.989    V/V    extracted    A
+Closed-loop gain, 50 mV falling step                     9.900    9.963    9.975    V/V    extracted    A
 Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.951             10.015   V/V    extracted    A
 Closed-loop gain, 3 sigma over 200 seeds                 9.956             10.015   V/V    extracted    B
 Input noise, 0.5 to 150 Hz, worst code       <= 6        2.56     3.02     3.70     uVrms  extracted    A
@@ -167,15 +166,16 @@ Supply power                                 <= 0.4               0.317         
 Settling to 1 mV, rising, plate from 0 V     <= 5        1.40     1.56     1.76     us     extracted    A
 Settling to 1 mV, falling, plate from vdd    <= 5        0.10     0.49     0.79     us     extracted    A
 Power-up after iref, to 1 mV of rest                     9.67     10.1     10.6     us     extracted    A
-Offset before trim, sigma of 20 seeds        reported             0.727             mV     extracted    A
-Offset before trim, sigma of 200 seeds                            0.632             mV     extracted    B
+Offset before trim, sigma of 20 seeds        reported             0.544             mV     extracted    A
+Offset before trim, sigma of 200 seeds                            0.634             mV     extracted    B
 Offset before trim, sigma                                         0.669             mV     model        C
-Offset after trim, 20 seeds                  within 0.3  -0.066            0.087    mV     extracted    A
-Offset after trim, 200 seeds                             -0.120            0.101    mV     extracted    B
-Offset after trim, 10,000 modelled parts                 -0.143            0.136    mV     model        C
-Untrimmed offset over half-range, 3 sigma    within 0.75 -0.387            0.375           extracted    A
+Offset after trim, 20 seeds                  within 0.3  -0.092            0.085    mV     extracted    A
+Offset after trim, 200 seeds                             -0.102            0.103    mV     extracted    B
+Offset after trim, 10,000 modelled parts                 -0.140            0.137    mV     model        C
+Untrimmed offset over half-range, 3 sigma    within 0.75 -0.301            0.275           extracted    A
 Trim step, input-referred                                         0.181             mV     model        C
-Model gain error against the transistors     within 10%  -0.00001 0.00005  0.0003   %      model        D
+Model gain error against the transistors     within 10%  -0.00001 0.00005  0.0003   %      model        A
+Model's untrimmed mean less the channel's    within 0.02 -0.0014  0.0005   0.0025   mV     model        A
 First-stage transconductance                 >= 110      147               178      uS     extracted    E
 Trim DAC DNL, 20 seeds                       <= 1                          0.48     LSB    extracted    E
 ============================================ =========== ======== ======== ======== ====== ============ ===
@@ -239,20 +239,62 @@ Its sign follows the supply and resistor corner, so the gain is high with
 high passives at 1.62 V and low with low passives at 1.98 V. The
 following table gives the gain over 20 seeds from `signoff sim
 crossings/crossings.toml trim --corner fs_1v62_hot_high,fs_1v98_hot_low
---samples 20` (extracted), beside the model's terms from `signoff sim
-crossings/crossings.toml model` at the same corners.
+--samples 20` (extracted), beside the model's terms from run J at the
+same corners.
 
 ================================ ================= ====================== ======================
 Corner                           Gain, 20 seeds    Common-mode term       Loop term
 ================================ ================= ====================== ======================
-fs, 1.62 V, 70 C, high passives  9.985 to 10.071   -7049 ppm              2979 ppm
-fs, 1.98 V, 70 C, low passives   9.865 to 9.923    +7598 ppm              3334 ppm
+fs, 1.62 V, 70 C, high passives  9.987 to 10.068   -7049 ppm              2979 ppm
+fs, 1.98 V, 70 C, low passives   9.865 to 9.920    +7598 ppm              3334 ppm
 tt, 1.8 V, 27 C (run A)          9.959 to 10.006   +52 ppm                877 ppm
 ================================ ================= ====================== ======================
 
 At fs, 1.98 V and low passives the gain's 3 sigma spread over the 20
-seeds reaches 9.857, below the 9.9 that the specification holds at tt
-alone.
+seeds reaches 9.856, below the 9.9 that the specification holds at tt
+alone. These 20-seed figures are from the run of this revision, whose
+seeds draw other parts than before the buffer's replicas moved into
+amp_output.
+
+CMRR is a stretch row, held at tt with the 5 uA bench current, and it
+rests on a balance. amp_input's common-mode current into out1 comes
+almost entirely from the difference between out1 and load_a, which
+gives the pair's two halves unequal output conductances. out1 sits at
+the VGS that M6 needs and load_a at the mirror's gate, and the two
+follow the bias current differently, because the mirror's gate carries
+the drop across its degeneration. At 5 uA and tt they lie 7 mV apart,
+and a small remainder of the opposite sign cancels part of the
+asymmetry term. With 20% less or more bench current they lie 36 mV or
+21 mV apart, and the CMRR falls to about 71 dB. The model bench prints
+the split: the asymmetry term (out1 held at load_a against out1 at
+rest), the pair's rest imbalance working on the tail's conductance (inn
+held at inp against inn at rest), and the remainder. The following table
+gives them, as the model bench prints them, from run K (tt, 4, 5 and
+6 uA) and from run J at the crossings whose CMRR falls below 80 dB
+(extracted).
+
+=============================== ======== ========= =========== =========== ===========
+Condition                       CMRR     out1 less Asymmetry   Imbalance   Remainder
+                                         load_a
+=============================== ======== ========= =========== =========== ===========
+tt, 4 uA                        71.9 dB  35.5 mV   -37.6 nS    0.00 nS     1.85 nS
+tt, 5 uA                        85.7 dB  7.1 mV    -11.2 nS    0.25 nS     2.36 nS
+tt, 6 uA                        71.0 dB  -21.3 mV  49.2 nS     1.59 nS     2.75 nS
+ff, 1.62 V, 70 C, low           57.1 dB  31.7 mV   -209 nS     0.25 nS     1.91 nS
+ff, 1.98 V, 0 C, high           74.9 dB  -11.9 mV  28.0 nS     1.38 nS     1.33 nS
+fs, 1.62 V, 70 C, high          43.1 dB  -15.6 mV  877 nS      113 nS      -24.4 nS
+fs, 1.98 V, 70 C, low           42.4 dB  26.7 mV   -1066 nS    -13.2 nS    -6.41 nS
+fs, 1.98 V, 0 C, low            58.3 dB  29.7 mV   -202 nS     -0.37 nS    1.11 nS
+sf, 1.62 V, 70 C, high          79.8 dB  -15.6 mV  10.9 nS     -0.87 nS    6.30 nS
+=============================== ======== ========= =========== =========== ===========
+
+At the fs corners and 70 C the pair's fast low-VT PMOS runs closest to
+its linear region, so its output conductance, and with it the asymmetry
+term, is 20 to 100 times larger than at tt. The CMRR at the five sign-off
+corners is given in section 4.4. A design that must hold CMRR over the
+bench current's tolerance would need out1 to track load_a, for example
+by a second stage biased from the mirror's own gate voltage; this was not
+simulated.
 
 The trimmed offset drifts with temperature. The following table gives
 run F, `make trim-drift`, which trims parts at 27 C and reads them with
@@ -263,8 +305,8 @@ lists every part.
 ================================ ============= ============= ============= =============
 Parts                            Trimmed       0 C           70 C          Worst part
 ================================ ============= ============= ============= =============
-20 seeds, tt, 1.8 V              -0.066 to     -0.076 to     -0.186 to     -0.186 mV
-                                 +0.087 mV     +0.131 mV     +0.136 mV     at 70 C
+20 seeds, tt, 1.8 V              -0.092 to     -0.114 to     -0.157 to     -0.157 mV
+                                 +0.085 mV     +0.139 mV     +0.094 mV     at 70 C
 Nominal part, fs, 1.62 V, high   -0.085 mV     -0.005 mV     -0.445 mV     -0.445 mV
 passives                                                                   at 70 C
 ================================ ============= ============= ============= =============
@@ -279,8 +321,8 @@ remedy.
 
 The model (section 6.5) is compared with the channel's own closed-loop
 gain in the same bench. The following table gives the comparison from
-run D at the five sign-off corners and from `signoff sim
-crossings/crossings.toml model` at two fs corners (extracted), of which
+run A at the five sign-off corners and from run J at two fs corners
+(extracted), of which
 the specification holds the tt row. The model's A0 is built from the
 blocks, and the amplifier's is read from the whole amplifier in the same
 bench.
@@ -301,6 +343,31 @@ fs, 1.98 V, 70 C   69.51 dB  69.51 dB  42.4 dB  9.8862      1.0865 %     0.00000
 Without its common-mode term the model would miss the tt gain error by
 5.6% (877 ppm against 929 ppm). At the fs corners that term is larger
 than the loop term, and at 1.62 V it turns the error negative.
+
+The model's offset before trim is a prediction of its own. The sum of
+its nominal terms is compared in the same bench with the nominal
+channel's untrimmed offset (no mismatch, the mean of codes 31 and 32),
+read as the trim bench reads it, and the project row model_offset holds
+the two within 0.02 mV at every sign-off corner. The following table
+gives the comparison from run A at the five corners and from run J at
+the two fs corners of the table above (extracted).
+
+================== ============ ============ ============ ============
+Corner             Pair term    Model mean   Channel      Difference
+================== ============ ============ ============ ============
+tt                 +0.033 mV    -0.121 mV    -0.122 mV    +0.0005 mV
+ss_cold            -0.051 mV    -0.217 mV    -0.219 mV    +0.0021 mV
+ss_hot             -0.086 mV    -0.336 mV    -0.339 mV    +0.0025 mV
+ff_cold            +0.153 mV    +0.078 mV    +0.078 mV    -0.0008 mV
+ff_hot             +0.221 mV    +0.058 mV    +0.059 mV    -0.0014 mV
+fs, 1.62 V, 70 C   -0.436 mV    -0.746 mV    -0.752 mV    +0.0059 mV
+fs, 1.98 V, 70 C   +0.564 mV    +0.356 mV    +0.364 mV    -0.0078 mV
+================== ============ ============ ============ ============
+
+The pair term is the current that the pair's output conductance leaves
+in out1 because MP1's drain sits at out1 and MP2's at load_a. Without it
+the model's mean missed the channel by 0.44 mV at fs, 1.62 V, 70 C
+(doc/failures.rst, note 26).
 
 5 Typical performance characteristics
 =====================================
@@ -429,7 +496,10 @@ the corner of its run, through the same netlists as the other benches.
 - amp_input alone, with its inputs, vbp and out1 held at their operating
   levels and the DAC's trim_a current fed into load_a, gives its
   differential and common-mode transconductance into out1 and its own
-  conductance at out1.
+  conductance at out1. The common-mode run is repeated with inn held at
+  inp and then also with out1 held at load_a, which splits the
+  common-mode current into the pair's rest imbalance, the out1 to load_a
+  asymmetry and a remainder (section 4.3).
 - amp_output alone, with out1 and vout held, gives M6's transconductance
   into vout, its conductance at vout, and the conductance that the
   buffer and its sink present at out1.
@@ -440,7 +510,13 @@ the corner of its run, through the same netlists as the other benches.
   resistance at fb.
 - Replicas of each offset source on the amplifier's own node voltages, 64
   of each with its degeneration, give the nominal currents and, with
-  mismatch on, each source's sigma.
+  mismatch on, each source's sigma. One more MP1 replica with its drain
+  at load_a, where MP2's drain sits, gives the pair's nominal term, and
+  one of the tail with its drain stepped gives the tail's conductance.
+- The nominal channel, closed at gain 10, gives its untrimmed offset
+  (the mean of codes 31 and 32), read by the trim bench's own procedure.
+  It takes no part in the model, and the model's mean is compared with
+  it.
 
 The open-loop gain is the product of the two stages' Norton figures,
 
@@ -462,10 +538,15 @@ The input offset before trim is the sum of its sources,
 
     vos = (i_a - i_b + d_mirror + i_sink - i_source - d_pair) / gm1
 
-where d_pair and d_mirror are the pair's and the mirror's current
-mismatch, i_sink - i_source is the buffer's sink against its source
-(four matched groups), and i_a - i_b is the DAC's steered current, which
-cancels in the mean of codes 31 and 32 for any unit mismatch. After trim
+where d_pair is MP1's current less MP2's and d_mirror the mirror's
+output side less its diode side, i_sink - i_source is the buffer's sink
+against its source (four matched groups), and i_a - i_b is the DAC's
+steered current, which cancels in the mean of codes 31 and 32 for any
+unit mismatch. Each term has a nominal part, read from replicas at the
+nodes' own voltages, and a random part. The pair's nominal part is not
+zero, because MP1's drain sits at out1 and MP2's at load_a, 7 to 29 mV
+apart at the sign-off corners, and the pair's output conductance turns
+that into a current. After trim
 the model runs the production search of preamp/trim.py on a DAC whose 63
 units are drawn from the replicas' unit sigma.
 
@@ -556,7 +637,7 @@ The trim step is the range from code 0 to code 63 over 63. It is 7% below
 its 27 C value at 0 C and 9% above it at 70 C, so a part whose untrimmed
 offset is Vos drifts after trim by about -0.07 Vos at 0 C and +0.09 Vos at
 70 C, besides the nominal part's own shift in the table. Over the 20
-seeds of run F, trimmed at tt, the worst part reads -0.186 mV at 70 C,
+seeds of run F, trimmed at tt, the worst part reads -0.157 mV at 70 C,
 inside the 0.3 mV of the trim row, which is held at 27 C alone. A part
 further out (1.9 mV, 3 sigma of the 200-seed run B) moves by about
 0.17 mV at 70 C, which with its residual of up to 0.14 mV can go beyond
@@ -612,6 +693,12 @@ What was not run is listed here.
   channel has no clocked block inside it.
 - Each sign-off corner is run once, and mismatch is sampled at tt alone
   (20 seeds in CI, 200 in run B).
+- The buffer's source less sink current has no row of its own yet. It
+  belongs to amp_output's layout, whose interleaved replicas it guards,
+  and a reviewer's scratch deck read a sigma of 0.150% over the 20 CI
+  seeds against the 0.3% budget.
+- CMRR is held at tt with the 5 uA bench current only; section 4.3
+  gives it over the bench current's tolerance and at the crossings.
 
 Three planted faults, each a patch applied to a copy, check that the
 sign-off sees a designer's slip. Each is caught in its run.

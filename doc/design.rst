@@ -238,7 +238,8 @@ The vbn diode is a full-current replica, each group sized as its
 counterpart in the buffer, with MP7 (five buffer devices) setting MP6's
 VSD. The 0.2 V across RN raises vbn to 0.90 V at tt, so MP7 keeps only
 12 mV above its saturation voltage there and leaves saturation at the
-70 C corners (60 mV short at ss_hot and ff_hot, 110 mV at fs, 1.62 V).
+70 C corners (60 mV short at ss_hot and ff_hot, 114 mV at fs, 1.98 V
+with low passives); it falls 3 to 4 mV short at fs, 1.98 V, 0 C and at sf, 70 C.
 xr then sits 40 to 98 mV above x, and MS runs 0.047% above MP6 at fs and
 70 C, about 0.07 mV at the input. MK also sees 0.44 V of VDS against
 MN6's 0.66 V, so the sink copies its replica 0.12 to 0.13% low at every
@@ -258,7 +259,7 @@ The noise bench prints the input noise of every source outside
 amp_input at code 32 (noise_rest_uvrms), the floor that a chopped variant
 would keep. The project row noise_outside_input holds it to 1.2 uVrms at
 every corner. It is read at code 32 because a trimmed part sits near
-midscale (the 20 seeds of the trim bench land on codes 23 to 39), where
+midscale (the 20 seeds of the trim bench land on codes 24 to 38), where
 the noise of vbt cancels between the DAC's outputs. At codes 0 and 63 the
 same figure reads 1.10 uVrms at tt and 1.25 uVrms at ff_hot, of which
 MN8 gives 0.86 uVrms, and at codes 16 and 47 about 0.92 uVrms at

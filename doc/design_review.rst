@@ -12,7 +12,7 @@ autumn-preamp design review
 The plan was reviewed before design work by reading and hand calculation.
 Each finding below gives the failing case, its severity, the fix and the
 run that covers it, with that run's result now. Results come from
-`signoff run signoff/preamp.toml` (section 7), with amp_input and
+`signoff run signoff/preamp.toml` (section 9), with amp_input and
 trim_dac extracted and the other cells schematic, except where another
 run is named.
 
@@ -53,7 +53,7 @@ run is named.
      - serious
      - Iu = 15 nA (LSB 0.18 mV), search ends with the bracketing compare.
      - trim bench over 20 seeds; tests/test_trim.py
-     - trimmed offset -0.066 to +0.087 mV; tests pass
+     - trimmed offset -0.092 to +0.085 mV; tests pass
    * - R4
      - With no access to the network's top, channel_loop finds no
        crossing.
@@ -101,7 +101,7 @@ run is named.
        for vbn; since R25 each group is degenerated (doc/design.rst,
        section 3.5).
      - trim bench offset_untrimmed sigma and trim_range
-     - sigma 0.73 mV, 3 sigma over half-range -0.39 to 0.37
+     - sigma 0.54 mV, 3 sigma over half-range -0.30 to 0.27
    * - S1
      - sense tied at the sampling capacitor's plate opens the loop when
        the SAR's switch opens. Run at tt with the channel bench so
@@ -167,7 +167,7 @@ that cover them now.
        tests/test_netlists.py fails on any other width.
      - tests/test_netlists.py; LVS of amp_input; the 20-seed trim run
      - tests pass; LVS matches (15 devices); trimmed offset within
-       0.087 mV
+       0.092 mV
    * - R12
      - The feedback network's mismatch spread the gain with a sigma of
        0.038 over 20 seeds.
@@ -276,7 +276,7 @@ table gives the findings.
        corners; the transfer sweep of plots/plots.toml at fs, high
        passives, 27 and 70 C; `make trim-drift` at tt and fs
      - the nominal fs part, trimmed at 27 C and 1.62 V, reads -0.445 mV
-       at 70 C; the 20 tt seeds stay within 0.186 mV (`make trim-drift`,
+       at 70 C; the 20 tt seeds stay within 0.157 mV (`make trim-drift`,
        doc/records.rst section 3); doc/datasheet.rst, sections 4.3 and
        8.3, which also give the trim step's rise with temperature (+9% at
        70 C at tt)
@@ -367,9 +367,9 @@ trim_dac extracted) unless another run is named.
        gain and settling for both signs. `make output-range` gives the
        linear output range.
      - channel at every corner; `make output-range`
-     - gain 9.987 rising and 9.963 falling at tt; settling 1.76 us worst
-       (rising, ss_hot) and 0.79 us (falling, ff_hot); the falling step
-       ends below the linear range (doc/failures.rst, note 23)
+     - gain 9.987 rising and 9.985 falling (20 mV step, R35) at tt;
+       settling 1.75 us worst (rising, ss_hot) and 0.79 us (falling,
+       ff_hot)
    * - R21
      - Every bench had iref from time zero.
      - minor
@@ -396,7 +396,7 @@ trim_dac extracted) unless another run is named.
        reads them with the code held at 0 and 70 C and 1.62 and 1.98 V,
        then the nominal part at fs with high passives.
      - `make trim-drift`, doc/records.rst section 3
-     - no part of the 20 beyond 0.3 mV (worst -0.186 mV at 70 C); the
+     - no part of the 20 beyond 0.3 mV (worst -0.157 mV at 70 C); the
        nominal fs part reads -0.445 mV at 70 C, a listed failure that
        sets the chopped variant's drift budget
    * - R25
@@ -446,7 +446,7 @@ findings.
        1.62 V, 70 C), of which MN8 gives 0.86 uVrms.
      - minor
      - None in the circuit now. The row stands for the floor of a
-       trimmed part, which sits near midscale (codes 23 to 39 over the 20
+       trimmed part, which sits near midscale (codes 24 to 38 over the 20
        seeds), and at codes 16 and 47 the figure is about 0.92 uVrms at
        ff_hot. A larger MN8 (3.6/16 um, its width retuned for 15 nA a
        unit) takes code 0 at ff_hot to 1.03 uVrms and is left to the
@@ -477,7 +477,7 @@ findings.
        out1's level (a level device whose drain sits at VGS6).
      - the drift record at tt and fs
      - R24 stays open for the chopped variant; `make trim-drift` reads
-       every tt seed within 0.186 mV and the nominal fs part at
+       every tt seed within 0.157 mV and the nominal fs part at
        -0.445 mV at 70 C (doc/records.rst, section 3)
    * - B4
      - doc/design.rst quoted noise and DAC figures from before the longer
@@ -504,7 +504,191 @@ the specification, the unity-gain margin is 55.6 deg at worst against
 58.6 deg before. The reviewer did not run the full sign-off, the faults,
 mismatch at other corners or anything of the chopped variant.
 
-6 Checks found sound
+6 Review of the block-built model
+=================================
+
+The landing that built the model from its blocks and degenerated the
+buffer's bias was reviewed by reading and by short simulations at the CI
+corners and the crossings. The following table gives each finding with
+the fix made and the run that covers it now. Results come from the runs
+named in section 9, on this revision, with amp_input and trim_dac
+extracted and the other cells schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R33
+     - The model's offset before trim gave the pair no nominal term.
+       MP1's replica had its drain at out1 while MP2 sits at load_a,
+       7 to 29 mV away, so the model's mean missed the nominal channel's
+       untrimmed offset by 0.03 mV at tt, 0.22 mV at ff_hot (with the
+       wrong sign) and 0.44 mV at fs, 1.62 V, 70 C.
+     - serious
+     - A second MP1 replica with its drain at load_a gives the pair's
+       mean. The model bench reads the nominal channel's untrimmed
+       offset at codes 31 and 32 as the trim bench does, and the
+       project row model_offset holds the model's mean within 0.02 mV
+       of it at every CI corner (doc/failures.rst, note 26).
+     - model_offset in `signoff run signoff/preamp.toml`; the model at
+       fs, 1.62 V, 70 C in `make crossings`
+     - model_offset reads +0.0005 mV at tt and -0.0014 to +0.0025 mV over
+       the CI corners, and -0.0078 to +0.0059 mV at the nine crossings
+       (+0.0059 mV at fs, 1.62 V, 70 C, against 0.44 mV before); the
+       model's untrimmed sigma, 0.669 mV, stands beside the 200 seeds'
+       0.634 mV in doc/records.rst section 2
+   * - R34
+     - The buffer's source and sink copy replicas in bias_mirror
+       through degeneration with gm R near 4, so a gradient between two
+       cells becomes an out1 current that no mismatch run sees.
+     - serious (layout)
+     - MP6, MP7, MN6/MN7 and their degeneration moved into amp_output,
+       where vbn is internal, so that each replica can be drawn
+       interleaved with its copy. The change was reviewed before it
+       landed (section 7).
+     - the figures before and after at tt; the review of section 7; the
+       core row on the buffer's source less sink current comes with the
+       drawn amp_output
+     - every figure at tt unchanged within 0.03% (settling 1.5619 to
+       1.5615 us, from the vbn wire load that went); the core row is not
+       built yet, because amp_output has no layout
+   * - R35
+     - closed_loop_gain read the 50 mV falling step, which takes vout to
+       0.1 V, below the linear output range, so the row read the output
+       stage's compression.
+     - minor
+     - The falling gain is read from a 20 mV step, which keeps vout at
+       0.39 V or more, 48 mV inside the linear range at every CI corner
+       and crossing. The 50 mV step stays for settling, and its gain is
+       printed as closed_loop_gain_large (doc/failures.rst, note 25).
+     - channel at every CI corner and at the crossings
+     - 9.987 rising and 9.985 falling at tt; the falling gain is 9.962 or
+       more over the CI corners and matches the DC sweep within 0.0001
+       at all 14 corners; it reads 9.855 at fs, 1.98 V, 70 C, where the
+       gain at ref itself is 9.886 (doc/crossings.rst); the 50 mV step's
+       gain is 9.963 at tt
+   * - R36
+     - The linear output range was given from the CI corners only.
+     - minor
+     - `make output-range` also sweeps the nine crossings, and the
+       datasheet gives the narrowest range with its corners.
+     - `make output-range`; doc/crossings.rst section 2.2
+     - 0.358 V at the low end (fs, 1.98 V, 70 C, low passives) and
+       1.433 V at the high end (fs, 1.62 V, 70 C, high passives)
+   * - R37
+     - CMRR is met at tt with the 5 uA bench current but falls to 71 to
+       72 dB with 4 or 6 uA, and to 42 to 58 dB at the fs crossings.
+     - minor
+     - The model splits amp_input's common-mode transconductance into
+       the pair's rest imbalance on the tail's conductance, the out1 to
+       load_a asymmetry and the remainder, and prints out1 less load_a,
+       the tail's conductance and the buffer's nominal current. The
+       bench current is a run parameter (`make cmrr-bias`), and the
+       datasheet gives CMRR over its tolerance and at the crossings.
+     - `make cmrr-bias`; the model in `signoff run` and `make
+       crossings`; datasheet section 4.3
+     - CMRR 85.7 dB at 5 uA, 71.9 dB at 4 uA and 71.0 dB at 6 uA at tt,
+       where out1 less load_a moves from 35.5 to -21.3 mV and the
+       asymmetry term from -37.6 to +49.2 nS; 42.4 dB at worst at the
+       crossings (fs, 1.98 V, 70 C), again from the asymmetry term
+       (doc/datasheet.rst section 4.3)
+   * - R38
+     - The model's gain row stays near zero even with the M6 fault,
+       because the stage decomposition is exact at DC, so it cannot
+       catch a wrong equation.
+     - minor
+     - The offset row of R33 gives the model a prediction that can
+       fail. The chopped variant's noise model will give a second.
+     - model_offset in `signoff run`
+     - met at every CI corner within 0.0025 mV; the previous model's mean
+       (-0.154 mV at tt against the channel's -0.122 mV) would have
+       missed the row by 0.033 mV at tt
+
+R39 and R40 concern the chopped variant and its noise model and are
+taken up with it.
+
+7 Review of the moved replicas
+==============================
+
+Moving the buffer's bias replicas (R34) changes the ports of two cells,
+so the change was reviewed before it landed. One reviewer with the
+specification, the plan and the change tried to break it in simulation
+against the previous revision at the five CI corners and the nine
+crossings, the PDK's fs and sf sets included, on the schematic cells with
+amp_input and trim_dac extracted. It found no fault in the circuit. The
+following table gives its two findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - M1
+     - The device order of the netlist sets the order of the fixed
+       seeds' mismatch draws, so the same 20 seeds now draw other parts:
+       the untrimmed sigma reads 0.543 mV against 0.727 mV before, while
+       the buffer's source less sink sigma over 100 seeds is 0.114%
+       against 0.109%. Every mismatch figure in the documents was stale.
+     - minor
+     - The trim bench over 20 seeds, `make mismatch-200`, `make
+       trim-drift` and `make plots` were run again on this revision, and
+       the documents say that the figures moved with the draw.
+     - the trim rows of `signoff run`; doc/records.rst; the datasheet
+     - 20 seeds trimmed within -0.092 to +0.085 mV; 200 seeds within
+       -0.102 to +0.103 mV, untrimmed sigma 0.634 mV (0.632 before); 20
+       seeds within 0.157 mV from 0 to 70 C
+   * - M2
+     - No bench prints the buffer's source less sink current, which R34
+       names as its covering row. A scratch deck gives a sigma of 0.150%
+       over seeds 1 to 20, a mean of +0.127% and a range of -0.164 to
+       +0.456%, inside the 0.3% sigma budget, but nothing guards it.
+     - minor
+     - The row comes with the drawn amp_output, where it guards the
+       interleaved layout: a core row on amp_output alone over 20
+       samples, beside its DRC and LVS. It is not added on the schematic
+       ahead of the layout it guards.
+     - the core configuration once amp_output is drawn
+     - not built; amp_output has no layout on this revision
+
+The reviewer found sound, from its runs: the operating point is
+identical to every printed digit at all 14 corners, vbn 0.8993 V and
+the supply current 175.94 uA at tt; openloop, unity_loop, channel_loop,
+noise and power differ by 2.3e-5 at most (DC gain 69.47 dB or more,
+UGB 4.61 MHz or more, unity-gain margin 64.35 deg or more, gain-of-10
+margin 78.65 deg or more); the model bench is unchanged at 14 corners
+apart from a residual below 0.1 pA; settling and power-up with the late
+iref move by 0.4 ns and 2 ns at most; the lowest x with the plate at
+0 V is 92.5 mV both ways (fs, 1.62 V, 70 C). Over 14 corners MS keeps
+316.5 mV above saturation, MP6 313.8 mV, MB 74.9 mV, MK 262.4 mV and MN6
+504.4 mV; ML and MN7, the lower halves of their stacks, sit 74 to
+100 mV in triode, copy and replica alike. The source less sink is
++0.121 to +0.169% nominal, MS over MP6 +0.001 to +0.047% and MK over MN6
+-0.120 to -0.133%. Both circuit faults still apply and fail (miller_cc
+28.4 to 35.6 deg, m6_min_length 60.8 dB at ff_hot). MP7 is further out
+of saturation than doc/design.rst said (114 mV short at fs, 1.98 V,
+70 C, low passives), which was corrected there. By reading, MS with MP6
+and MK/ML with MN6/MN7 can each be interleaved in one row with their
+degeneration units placed ABBA; MB and MP7 have their wells on x and xr
+and would need a well break a unit, which the plan does not ask for.
+The 20 fF that went with the vbn wire load is small against the tens of
+pF of gate area on vbn. The reviewer did not run `signoff run`, the core
+configuration, the 200-seed or drift records, supply ramps other than
+the channel bench's, an iref ahead of the supply, or any extraction of
+amp_output, which is not drawn, so layout coupling onto vbn is not
+simulated.
+
+8 Checks found sound
 ====================
 
 The review found no fault in the fb pole, the power, the DAC headroom, the
@@ -513,7 +697,7 @@ power-up, settling at a 4 MHz UGB and the closed-loop gain. The channel
 bench starts from a supply ramp and settles without a stuck state at every
 corner.
 
-7 Run
+9 Run
 =====
 
 The results of sections 1 to 3 come from one `signoff run
@@ -525,4 +709,8 @@ the previous revision and of this one, compared them as files and as
 sorted lines, and ran netgen on each pair; `signoff run
 signoff/core.toml` then ran DRC and LVS on the drawn cells against the
 new sheets. The results of sections 4 and 5 come from the runs that
-their tables name, on this revision.
+their tables name, on this revision. The results of section 6 come from
+the benches of `signoff run signoff/preamp.toml` at the five CI corners
+(and 20 seeds at tt), `make crossings`, `make output-range` and `make
+cmrr-bias`, all on this revision, and those of section 7 from the
+reviewer's own runs on the change before it landed.

@@ -370,7 +370,9 @@ needs about 0.1 V of VDS to stay saturated, so a wider M6 would move the
 end by little, and it would also move VGS6 off the mirror's balance. The
 gain row is held at tt, where both signs are met. The datasheet gives
 the linear output range as an operating condition, 0.42 V below ref at
-the worst sign-off corner.
+the worst sign-off corner. The bench later took its falling gain from a
+20 mV step, inside the linear range at every corner, and kept the 50 mV
+step for settling (note 25).
 
 24 Output still moving after a late bias current
 ================================================
@@ -409,3 +411,22 @@ through the level windows. Every gain reading then agrees with the sweep
 within 0.0001 at the five CI corners and the nine crossings. The settling
 times are unchanged except the falling one at ss_1v62_cold_low, which
 moved from 0.08 to 0.21 us because its tail runs close to the 1 mV band.
+
+26 Model's untrimmed mean without the pair's own term
+====================================================
+
+Seen: the nominal channel (no mismatch) reads an untrimmed offset of
++0.059 mV at ff_hot and -0.752 mV at fs, 1.62 V, 70 C with high passives,
+where the model's mean gave -0.163 and -0.310 mV.
+
+Cause: the model took the pair's nominal term as zero. Its MP1 replica
+had its drain at out1, while MP2 sits at load_a, 7 to 29 mV away at the
+CI corners, so the pair's output conductance leaves a current in out1
+that the model never saw.
+
+Fix: the model bench runs a second MP1 replica with its drain at load_a
+and enters the difference as the pair's mean. It also reads the nominal
+channel's untrimmed offset as the trim bench reads it, and the project
+row model_offset holds the model's mean within 0.02 mV of it at every CI
+corner. The gap is now 0.0025 mV at worst over the CI corners and
+0.006 mV at fs, 1.62 V, 70 C.

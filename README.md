@@ -60,11 +60,11 @@ cells of the channel are still schematic.
 | Phase margin, gain of 10, 10 pF | at least 60 deg | 79.0 deg | ff_cold | extracted core | met |
 | Input noise, 0.5 to 150 Hz, worst of codes 0, 32, 63 | at most 6 uVrms | 3.70 uVrms | ff_hot | extracted core | met |
 | Supply power | at most 0.4 mW | 0.317 mW | tt | extracted core | met |
-| Closed-loop gain, rising and falling step | 9.9 to 10.1 | 9.963 | tt | extracted core | met |
+| Closed-loop gain, 50 mV rising and 20 mV falling step | 9.9 to 10.1 | 9.985 | tt | extracted core | met |
 | Settling to 1 mV on the 10 pF plate, both signs | at most 5 us | 1.76 us | ss_hot | extracted core | met |
-| Offset after trim, 20 seeds | within 0.3 mV | 0.087 mV | tt | extracted core | met |
-| Offset before trim, sigma of 20 seeds | reported | 0.73 mV | tt | extracted core | reported |
-| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.39 | tt | extracted core | met |
+| Offset after trim, 20 seeds | within 0.3 mV | 0.092 mV | tt | extracted core | met |
+| Offset before trim, sigma of 20 seeds | reported | 0.54 mV | tt | extracted core | reported |
+| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.30 | tt | extracted core | met |
 | CMRR at DC (stretch) | at least 80 dB | 85.7 dB | tt | extracted core | met |
 | Model gain error against the transistors | within 10% | 0.00005% | tt | model against extracted core | met |
 | Tail headroom above Vdsat (project row) | at least 50 mV | 203 mV | ss_cold | extracted core | met |
@@ -73,10 +73,14 @@ cells of the channel are still schematic.
 | Lowest buffer node, plate at 0 V (project row) | at least -300 mV | 166 mV | ff_hot | extracted core | met |
 | Noise outside amp_input, code 32 (project row) | at most 1.2 uVrms | 0.79 uVrms | ff_hot | extracted core | met |
 | vout shift while the switch is open (project row) | at most 2 mV | 0.068 mV | ff_hot | extracted core | met |
+| Model's untrimmed mean less the nominal channel's (project row) | within 0.02 mV | 0.0025 mV | ss_hot | model against extracted core | met |
 
 The model is built from block runs (amp_input, amp_output, trim_dac and
-the network, each alone at the channel's operating point) and agrees
-with the transistors within 0.0003% at every sign-off corner. The
+the network, each alone at the channel's operating point). Its gain
+error agrees with the transistors within 0.0003% at every sign-off
+corner, and its untrimmed mean offset with the nominal channel's within
+0.0025 mV. It also splits the common-mode current that sets the CMRR
+(datasheet section 4.3). The
 planted faults miller_cc (phase margin 28.4 deg at ff_cold) and
 m6_min_length (DC gain 60.8 dB at ff_hot) are caught in the same run.
 
@@ -92,13 +96,14 @@ tt, ss_cold and ff_hot.
 
 The channel also holds every row at the nine crossing corners that CI
 leaves out (doc/crossings.rst, from `make crossings`), except the
-closed-loop gain of the falling step, which the specification holds at
-tt alone: at three of those corners vout at 0.1 V is below the linear
-output range, and the gain reads down to 9.582. The long records run
-outside CI are in doc/records.rst: 10,000 modelled parts and 200
-mismatch seeds on transistors, every one trimmed within 0.3 mV, and the
-20 trimmed seeds read at 0 and 70 C and at 1.62 and 1.98 V, every one
-within 0.3 mV. Parts
+closed-loop gain, which the specification holds at tt alone: at fs,
+1.98 V, 70 C with low passives the gain at ref is 9.886, and the 20 mV
+falling step reads 9.855. The stretch CMRR row, met at tt with the 5 uA
+bench current, falls to about 71 dB with 4 or 6 uA (`make cmrr-bias`)
+and to 42 dB at the fs crossings. The long records run outside CI are in
+doc/records.rst: 10,000 modelled parts and 200 mismatch seeds on
+transistors, every one trimmed within 0.3 mV, and the 20 trimmed seeds
+read at 0 and 70 C and at 1.62 and 1.98 V, every one within 0.3 mV. Parts
 of the specification still open, if any, are listed with their reasons in
 signoff/pending, which CI prints.
 
@@ -122,7 +127,9 @@ layouts into build/layout. `make sim` runs one bench at one corner with
 `signoff sim`, and `make typical` runs every bench at tt. `make test` runs
 the unit tests and `signoff run` on every configuration in signoff/, then
 prints signoff's results tables and signoff/pending. `make crossings`
-runs the shortest benches at the crossing corners, outside CI. `make
+runs the shortest benches, the channel bench and the model at the
+crossing corners, outside CI. `make cmrr-bias` runs the openloop and
+model benches at tt with 4, 5 and 6 uA of bench current. `make
 trim-yield` trims 10,000 parts drawn from the model, `make
 mismatch-200` runs the trim bench over 200 seeds, and `make trim-drift`
 reads the 20 trimmed seeds at 0 and 70 C and at 1.62 and 1.98 V. `make
