@@ -5,7 +5,7 @@
 #
 # Run with a Python that has KLayout's module, after `make layout`:
 #   $PYTHON_EXE layout/pictures.py
-# It writes doc/amp_input.png and doc/trim_dac.png from build/layout.
+# It writes doc/CELL.png for each drawn cell from build/layout.
 
 import os
 import sys
@@ -15,7 +15,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT   = Path(__file__).resolve().parent.parent
-CELLS  = sys.argv[1:] or ["amp_input", "trim_dac"]
+CELLS  = sys.argv[1:] or [
+    "bias_mirror", "amp_input", "amp_output", "trim_dac", "feedback_network",
+]
 WIDTH  = 1200                  # pixels
 
 # drawn layers shown, by GDS layer and datatype
