@@ -32,9 +32,13 @@ xamp     vdd vss vbp vbt vin inn vout trim0 trim1 trim2 trim3 trim4 trim5
 xnetwork vout fb ref vss  feedback_network
 cload    vout  0   10p
 
-* Replicas of the two pair devices on the pair's own terminal voltages
-* give their saturation voltages, since the extracted pair has other
-* device names. They must keep the pair's size.
+* Replicas of one tail unit and of the two pair devices on their own
+* terminal voltages give their saturation voltages, since the extracted
+* cells have other device names. They must keep the devices' sizes.
+erepg0 repg0 0     vbp   0     1
+erepd0 repd0 0     xamp.xinput.tail 0 1
+xrep0  repd0 repg0 vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=4
++      ad=5.8 as=5.8 pd=40.58 ps=40.58
 ereps  reps  0     xamp.xinput.tail 0 1
 erepg1 repg1 0     vin   0     1
 erepd1 repd1 0     xamp.out1 0 1

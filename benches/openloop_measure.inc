@@ -6,11 +6,11 @@
 set num_threads=1
 op
 let headroom_mv = -1e9
-let headroom_mv = 1000 * (v(vdd) - v(xamp.xinput.tail) - @m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_mv = 1000 * (v(vdd) - v(xamp.xinput.tail) - @m.xrep0.msky130_fd_pr__pfet_01v8[vdsat])
 if headroom_mv > -1e9
   echo "tail_headroom_mv = $&headroom_mv"
 else
-  echo "Error: no tail voltage or vbp diode to read the headroom from"
+  echo "Error: no tail voltage or tail replica to read the headroom from"
 end
 
 * pair margin, the smaller of the two sides

@@ -525,13 +525,14 @@ def test_openloop_figures(tmp_path):
     assert read_value(text, "cmrr_db") == pytest.approx(dc_gain - 20 * math.log10(COMMON), abs=0.01)
 
 
-# The tail headroom needs a PDK device at xbias.xmp5. The PMOS vdsat
-# comes from BSIM4 alone, so the test checks the arithmetic and sign.
+# The tail headroom needs a PDK replica of a tail unit at xrep0. The
+# PMOS vdsat comes from BSIM4 alone, so the test checks the arithmetic
+# and sign.
 def test_openloop_tail_headroom(tmp_path):
     assert KIT.is_file(), f"the sky130A PDK is missing: {KIT}"
     text = simulate(tmp_path, "openloop_measure.inc", "openloop_amp", "openloop_bias", kit=True)
 
-    vdsat = read_value(text, "@m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat]")
+    vdsat = read_value(text, "@m.xrep0.msky130_fd_pr__pfet_01v8[vdsat]")
     headroom = 1000 * (1.8 - 1.35 - abs(vdsat))
 
     assert 0 < vdsat < 0.5
@@ -557,8 +558,9 @@ def test_openloop_pair_headroom(tmp_path, case, tight, vsd):
     assert read_value(text, "pair_headroom_mv") == pytest.approx(1000 * (vsd - vdsat), abs=0.01)
 
 
-def test_openloop_pair_headroom_without_replicas(tmp_path):
+def test_openloop_headroom_without_replicas(tmp_path):
     text = simulate(tmp_path, "openloop_measure.inc", "openloop_amp")
 
     assert not printed(text, "pair_headroom_mv")
+    assert not printed(text, "tail_headroom_mv")
     assert has_error(text)

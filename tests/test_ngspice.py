@@ -45,7 +45,7 @@ PRINTED = """\
 No. of Data Rows : 1
 v(vout) = 9.000000e-01
   v(ref) = 6.000000e-01
-@m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat] = -5.172816e-02
+@m.xrep0.msky130_fd_pr__pfet_01v8[vdsat] = -5.172816e-02
 closed_loop_gain = 9.95
 crossings = 3
 v(vout2) = 1.000000e+00
@@ -55,7 +55,7 @@ v(vout2) = 1.000000e+00
 @pytest.mark.parametrize("name, value", [
     ("v(vout)",                                         0.9),
     ("v(ref)",                                          0.6),
-    ("@m.xbias.xmp5.msky130_fd_pr__pfet_01v8[vdsat]",   -0.05172816),
+    ("@m.xrep0.msky130_fd_pr__pfet_01v8[vdsat]",   -0.05172816),
     ("closed_loop_gain",                                9.95),
     ("crossings",                                       3.0),
 ])
