@@ -115,3 +115,34 @@ def test_pair_gm_output_not_held(tmp_path):
     assert has_error(text)
     assert not printed(text, "gm1_us")
     assert not printed(text, "gm_over_id")
+
+
+# ----------------------------------------------------------------------
+# Bias mirror
+# ----------------------------------------------------------------------
+
+# case, tail ratio, DAC unit nA per uA of iref, worse deviation in %;
+# the worse copy is the low one, once the tail and once the unit
+COPIES = [
+    ("bias_tail_low", 0.92, 3.12, 8),
+    ("bias_unit_low", 1.04, 2.64, 12),
+]
+
+
+@pytest.mark.parametrize("case, tail, unit, worst", COPIES)
+def test_bias_worse_copy(tmp_path, case, tail, unit, worst):
+    text = simulate(tmp_path, "bias_currents_measure.inc", "bias_board", case)
+
+    assert not has_error(text)
+    assert read_value(text, "tail_ratio") == pytest.approx(tail, rel=1e-6)
+    assert read_value(text, "unit_na_per_ua") == pytest.approx(unit, rel=1e-6)
+    assert read_value(text, "ratio_error_pct") == pytest.approx(worst, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["bias_no_unit", "bias_no_reference"])
+def test_bias_missing_current(tmp_path, case):
+    text = simulate(tmp_path, "bias_currents_measure.inc", case)
+
+    assert has_error(text)
+    assert not printed(text, "ratio_error_pct")
+    assert not printed(text, "tail_ratio")
