@@ -115,3 +115,41 @@ def test_pair_gm_output_not_held(tmp_path):
     assert has_error(text)
     assert not printed(text, "gm1_us")
     assert not printed(text, "gm_over_id")
+
+
+# ----------------------------------------------------------------------
+# Feedback network
+# ----------------------------------------------------------------------
+
+# case, ratio read from the sense step
+DIVIDERS = [
+    ("network_ideal",    10),
+    ("network_offset",   10),
+    ("network_reversed", -10),
+]
+
+
+@pytest.mark.parametrize("case, ratio", DIVIDERS)
+def test_network_ratio_known(tmp_path, case, ratio):
+    text = simulate(tmp_path, "network_ratio_measure.inc", "network_bench", case)
+
+    assert not has_error(text)
+    assert read_value(text, "gain") == pytest.approx(ratio, rel=1e-6)
+
+
+# case, words of the expected error
+BROKEN = [
+    ("network_stuck",    "fb does not move with sense"),
+    ("network_undriven", "sense did not follow the vsense step"),
+    ("network_no_sense", "no sense node"),
+]
+
+
+@pytest.mark.parametrize("case, message", BROKEN)
+def test_network_ratio_broken(tmp_path, case, message):
+    cases = ["network_bench", case] if case == "network_stuck" else [case]
+    text = simulate(tmp_path, "network_ratio_measure.inc", *cases)
+
+    assert has_error(text)
+    assert message in text
+    assert not printed(text, "gain")
