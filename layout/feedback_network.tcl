@@ -16,7 +16,7 @@ set pitch  3.5                                  ;# unit pitch
 set head   88.0                                 ;# contact head centre from the unit's middle
 set hx     1.405                                ;# head half width, m1
 set hy     1.0225                               ;# head half height, m1
-set count  12
+set count  12                                   ;# units, dummies included
 set ring   [list -3.4 -91.0 [expr {($count - 1)*$pitch + 3.4}] 91.0]
 set y_jump 92.6                                 ;# r4 track above the ring, m2
 
