@@ -8,7 +8,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias_mirror amp_input amp_output trim_dac feedback_network
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN    := amp_input trim_dac
+DRAWN    := amp_input amp_output trim_dac
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
