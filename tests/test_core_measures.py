@@ -115,3 +115,46 @@ def test_pair_gm_output_not_held(tmp_path):
     assert has_error(text)
     assert not printed(text, "gm1_us")
     assert not printed(text, "gm_over_id")
+
+
+# ----------------------------------------------------------------------
+# Buffer balance
+# ----------------------------------------------------------------------
+
+REPLICA = 23.03e-6             # A, replica current of buffer_balance_bench
+
+# case, source and sink current in A
+BALANCES = [
+    ("buffer_balance_more", 23.00e-6, 22.97e-6),
+    ("buffer_balance_less", 23.00e-6, 23.05e-6),
+]
+
+
+@pytest.mark.parametrize("case, source, sink", BALANCES)
+def test_buffer_balance_known(tmp_path, case, source, sink):
+    buffer = (source + REPLICA) / 2
+    text = simulate(tmp_path, "buffer_balance_measure.inc", "buffer_balance_bench", case)
+
+    assert not has_error(text)
+    assert read_value(text, "imbalance_na") == pytest.approx((source - sink) * 1e9, rel=1e-4)
+    assert read_value(text, "buffer_ua") == pytest.approx(buffer * 1e6, rel=1e-5)
+    assert read_value(text, "source_less_sink_pct") == pytest.approx(
+        100 * (source - sink) / buffer, rel=1e-4)
+
+
+# case, the error it must print
+UNREADABLE = [
+    ("buffer_balance_unheld",    "out1 is not held by vhold"),
+    ("buffer_balance_shared",    "no vcell ammeter"),
+    ("buffer_balance_free_vout", "vout is not held by vvout"),
+]
+
+
+@pytest.mark.parametrize("case, error", UNREADABLE)
+def test_buffer_balance_unreadable(tmp_path, case, error):
+    text = simulate(tmp_path, "buffer_balance_measure.inc", case)
+
+    assert has_error(text)
+    assert error in text
+    assert not printed(text, "source_less_sink_pct")
+    assert not printed(text, "buffer_ua")
