@@ -56,10 +56,10 @@ set mp      3.0                                 ;# M6 unit pitch
 
 set y_source  0.0                               ;# buffer source row
 set y_res     -49.0                             ;# first resistor, rows go down
-set y_sink    -118.3                            ;# sink row
+set y_sink    -119.1                            ;# sink row
 set y_buffer  -58.0                             ;# MB and MP7
 set y_load    -23.5                             ;# M7 row
-set y_stage   -89.825                           ;# M6 row, gates on the out1 track
+set y_stage   [expr {$y_sink + $kh + $tg - $mg}] ;# M6 row, gates on the out1 track
 set x_res     150.0                             ;# resistor ends at the risers
 set x_mp7     162.0                             ;# first MP7 unit
 set x_mb      175.0                             ;# first MB unit
@@ -306,8 +306,9 @@ proc pair_ends {outer inner y_first target} {
 
 # Gates down to the vbn bar, sources and drains up to the tracks. In
 # each pair the upper device's source and the lower one's drain share
-# one strap between their facing columns.
-foreach net {out1 k_mid vbn_mid vbn kx nx} k {0 1 2 3 4 5} {
+# one strap between their facing columns. out1 keeps a free pitch to
+# its neighbour track, which takes 6 fF off it.
+foreach net {out1 k_mid vbn_mid vbn kx nx} k {0 2 3 4 5 6} {
     track k.$net [expr {$y_sink + $kh + $tg + $k*$tp}]
 }
 set edge [expr {$y_sink + $kh}]
