@@ -472,11 +472,9 @@ set y_tap [expr {$y_mbar - 1.0}]
 tapline p [expr {$x_stage - 1.5}] $y_tap [expr {$x_stage + 9*$mp + 1.5}] $y_tap
 hwire m1 $y_tap [expr {$x_spine + $ksd}] [expr {$x_stage - 1.5}] 0.145
 
-# vout: both drain tracks onto the bottom plate in m3
-foreach name {l.vout m.vout} plate [list $cap_top $cap_bottom] {
-    set x1 [expr {$x_load + $lp}]
-    set x2 [expr {$x_cap + 20.0}]
-    if {$name eq "m.vout"} { set x1 [expr {$x_stage + $mp}] ; set x2 [expr {$x_stage + 8*$mp}] }
+# vout: both drain tracks onto the bottom plate in m3, a via every 5 um
+foreach {name plate x1 x2} [list l.vout $cap_top    [expr {$x_load + $lp}]  [expr {$x_cap + 20.0}] \
+                                 m.vout $cap_bottom [expr {$x_stage + $mp}] [expr {$x_stage + 8*$mp}]] {
     for {set x $x1} {$x <= $x2} {set x [expr {$x + 5.0}]} {
         via2 $x $track_y($name)
     }
