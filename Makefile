@@ -21,7 +21,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 MAGIC    := magic -dnull -noconsole \
             -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range cmrr-bias pair-op op-point clean
+.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range cmrr-bias plate-check pair-op op-point clean
 
 all: netlist layout
 
@@ -70,6 +70,23 @@ check-schematics:
 build/extracted/amp_input.spice: build/layout/amp_input.gds build/netlist/amp_input.spice
 	signoff extract signoff/core.toml amp_input --out build/signoff/extract
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+# amp_output's extraction without the metal3-to-metal4 overlap that Magic
+# adds under Cc's plates, read by checks/plate.toml
+build/extracted/amp_output.spice: build/layout/amp_output.gds build/netlist/amp_output.spice
+	signoff extract signoff/core.toml amp_output --out build/signoff/extract
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+build/extracted/amp_output_plate.spice: build/extracted/amp_output.spice
+	awk '/^C/ && (($$2 == "x" && $$3 == "vout") || ($$2 == "vout" && $$3 == "x")) { dropped++; next } \
+	     { print } END { if (dropped != 1) { print "found " dropped + 0 " x-vout couplings, not 1" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp && mv $@.tmp $@
+
+# the loop figures at the sign-off corners with Cc at its model's value
+plate-check: build/extracted/amp_output_plate.spice
+	signoff sim checks/plate.toml openloop unity_loop channel_loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  -j $(JOBS) --out build/plate-check/run > build/plate-check.log 2>&1 || { tail -5 build/plate-check.log; exit 1; }
+	cat build/plate-check/run/spec/table.md
 
 test: check-schematics netlist layout build/extracted/amp_input.spice
 	$(PYTHON) -m pytest -q tests

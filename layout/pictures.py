@@ -18,7 +18,7 @@ ROOT   = Path(__file__).resolve().parent.parent
 CELLS  = sys.argv[1:] or [
     "bias_mirror", "amp_input", "amp_output", "trim_dac", "feedback_network",
 ]
-WIDTH  = 1200                  # pixels
+SIDE   = 1200                  # pixels, the longer side
 
 # drawn layers shown, by GDS layer and datatype
 SHOWN = {
@@ -43,10 +43,11 @@ def picture(gds, png, properties):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-    height = int(WIDTH * box.height() / box.width())
-    view.resize(WIDTH, height)
+    scale = SIDE / max(box.width(), box.height())
+    width, height = int(scale * box.width()), int(scale * box.height())
+    view.resize(width, height)
     view.zoom_box(box)
-    view.save_image(str(png), WIDTH, height)
+    view.save_image(str(png), width, height)
 
 
 def main():

@@ -11,14 +11,13 @@ xoutput vdd vss vbp out1 vout            amp_output
 xtrim   vdd vss vbt trim0 trim1 trim2 trim3 trim4 trim5 load_a out1  trim_dac
 
 * Estimated wire loads between the cells, 0.1 fF/um of metal 1 and 2
-* plus vias. Wiring inside amp_input and trim_dac comes from their
-* extracted layouts.
-cwout1   out1   vss  30f     $ 250 um, input mirror to M6 and the buffer
+* plus vias. Wiring inside every cell comes from its extracted layout.
+cwout1   out1   vss  30f     $ 250 um, input mirror to amp_output and the DAC
 cwload   load_a vss  15f     $ 120 um, mirror diode to the DAC
-cwvbp    vbp    vss  40f     $ 350 um, tail, M7 and the buffer source
+cwvbp    vbp    vss  40f     $ 350 um, bias_mirror to the tail and amp_output
 cwvbt    vbt    vss  15f     $ 120 um, to the DAC array
 cwinp    inp    vss  10f     $ pad side of the pair
 cwinn    inn    vss  10f     $ feedback side of the pair
-cwvout   vout   vss  50f     $ 400 um, wide output strap
+cwvout   vout   vss  50f     $ 400 um, wide strap from amp_output to the switch
 
 .ends preamp_amp
