@@ -22,7 +22,7 @@ from preamp.model import (CommonMode, Dac, Loop, ModelError, Noise,   # noqa: E4
 from preamp.ngspice import Simulator, SpiceError, read_value, run_batch  # noqa: E402
 from preamp.trim import MIDSCALE, TrimError                           # noqa: E402
 
-REPLICAS  = 64                 # per device group; parse time grows faster than linear
+REPLICAS  = 64                 # per device group under mismatch; parse time grows faster than linear
 GATE_STEP = 1e-3               # V, for the pair's gm
 STEPPED   = "@@gate-stepped"
 KINDS     = ("vpd", "vmd", "vsd", "vrd", "vkd", "vnd", "vud")
@@ -345,7 +345,12 @@ class Replicas:
                          {**rails, "unit0": f"ud{index}", "vbt": "vbt"}))
 
     def deck(self, op, mismatch=False):
-        """Each group on its own node voltages, one ammeter a group."""
+        """Each group on its own node voltages, one ammeter a group.
+
+        The nominal deck holds one copy of each group, since every copy
+        carries the same current without mismatch.
+        """
+        count = replica_count(mismatch)
         lines = [
             f"vdd    vdd    0  {op['v(vdd)']}",
             "vss    vss    0  0",
@@ -368,7 +373,7 @@ class Replicas:
             lines += copied(self.pair, "xpairb", {"dp1": "pb", "inp": "gpair", "tail": "tail"})
             lines += copied(self.tail, "xtail", {"tail": "td", "vbp": "vbp", "vdd": "vdd"})
 
-        for index in range(REPLICAS):
+        for index in range(count):
             lines += [
                 f"vpd{index} pd{index} 0 {op['out1']}",
                 f"vmd{index} md{index} 0 {op['load_a']}",
@@ -381,7 +386,7 @@ class Replicas:
             lines += self.copies(index)
 
         names = ["vdout"] + ([] if mismatch else ["vpb", "vtd"])
-        names += [f"{kind}{index}" for index in range(REPLICAS) for kind in KINDS]
+        names += [f"{kind}{index}" for index in range(count) for kind in KINDS]
         control = ["", ".control", "set num_threads=1", "set numdgt=12", "op"]
         control += [f"print i({name})" for name in names]
 
@@ -390,7 +395,7 @@ class Replicas:
         if not mismatch:
             control += [f"echo {STEPPED}", f"alter vgpair dc={op['v(vin)'] - GATE_STEP}",
                         f"alter vtd dc={op['tail'] + GATE_STEP}", "op", "print i(vtd)"]
-            control += [f"print i(vpd{index})" for index in range(REPLICAS)]
+            control += [f"print i(vpd{index})" for index in range(count)]
         control += [".endc", ".end", ""]
         return "\n".join(lines + control)
 
@@ -507,8 +512,13 @@ class Runs:
         return base, stepped
 
 
-def currents(text, kind, sign=1):
-    return [sign * read_value(text, f"i({kind}{index})") for index in range(REPLICAS)]
+def replica_count(mismatch):
+    return REPLICAS if mismatch else 1
+
+
+def currents(text, kind, sign=1, mismatch=False):
+    return [sign * read_value(text, f"i({kind}{index})")
+            for index in range(replica_count(mismatch))]
 
 
 # ----------------------------------------------------------------------
@@ -559,19 +569,22 @@ def build(runs):
     mirror_side = statistics.fmean(currents(nominal, "vmd", -1))
     offsets = OffsetSources(
         gm1=gm1,
-        pair_vt=statistics.stdev(currents(drawn, "vpd")) / gm1,
-        mirror_sigma=statistics.stdev(currents(drawn, "vmd", -1)),
-        source_sigma=statistics.stdev(currents(drawn, "vsd")),
-        bias_source_sigma=statistics.stdev(currents(drawn, "vrd")),
-        sink_sigma=statistics.stdev(currents(drawn, "vkd", -1)),
-        bias_sink_sigma=statistics.stdev(currents(drawn, "vnd", -1)),
+        pair_vt=statistics.stdev(currents(drawn, "vpd", mismatch=True)) / gm1,
+        mirror_sigma=statistics.stdev(currents(drawn, "vmd", -1, mismatch=True)),
+        source_sigma=statistics.stdev(currents(drawn, "vsd", mismatch=True)),
+        bias_source_sigma=statistics.stdev(currents(drawn, "vrd", mismatch=True)),
+        sink_sigma=statistics.stdev(currents(drawn, "vkd", -1, mismatch=True)),
+        bias_sink_sigma=statistics.stdev(currents(drawn, "vnd", -1, mismatch=True)),
         pair_mean=statistics.fmean(pair) - read_value(nominal, "i(vpb)"),
         mirror_mean=-read_value(nominal, "i(vdout)") - mirror_side,
-        buffer_mean=(statistics.fmean(currents(nominal, "vkd", -1))
-                     - statistics.fmean(currents(nominal, "vsd"))),
+        buffer_mean=second["output_current"],
         dac_midscale=(steered[MIDSCALE - 1] + steered[MIDSCALE]) / 2)
 
-    units = currents(drawn, "vud")
+    # the same buffer term from copies of the schematic's groups, for comparison
+    buffer_replicas = (statistics.fmean(currents(nominal, "vkd", -1))
+                       - statistics.fmean(currents(nominal, "vsd")))
+
+    units = currents(drawn, "vud", mismatch=True)
     dac = Dac(unit=(steered[0] - steered[63]) / (2 * 63),
               unit_sigma=statistics.stdev(units) / statistics.fmean(units),
               gm1=gm1)
@@ -580,7 +593,8 @@ def build(runs):
     noise = Noise(flicker=flicker, white=white, network=network["network"],
                   kelvin=runs.kelvin)
 
-    return Model(op, stages, loop, amplifier, out1_residual, common_mode, offsets, dac, noise)
+    return Model(op, stages, loop, amplifier, out1_residual, common_mode, offsets,
+                 buffer_replicas, dac, noise)
 
 
 @dataclass
@@ -592,6 +606,7 @@ class Model:
     out1_residual: float
     common_mode: CommonMode
     offsets: OffsetSources
+    buffer_replicas: float
     dac: Dac
     noise: Noise
 
@@ -638,6 +653,7 @@ def main():
         "rest_input_uv":              (op["v(vin)"] - op["v(inn)"]) * 1e6,
         "out1_load_a_mv":             (op["out1"] - op["load_a"]) * 1e3,
         "buffer_mean_na":             offsets.buffer_mean * 1e9,
+        "buffer_replica_mean_na":     model.buffer_replicas * 1e9,
         "common_mode_term_ppm":       loop.common_mode_term() * 1e6,
         "loop_term_ppm":              loop.loop_term() * 1e6,
         "beta":                       loop.beta,

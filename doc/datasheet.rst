@@ -134,9 +134,9 @@ The following table gives each figure over the five sign-off corners
 (tt; ss at 1.62 V with high passives, 0 and 70 C; ff at 1.98 V with low
 passives, 0 and 70 C). Minimum and maximum are taken over those corners
 and typical is tt, 1.8 V, 27 C. Rows held only at tt give the tt figure.
-Source "extracted" means that amp_input and trim_dac are simulated from
-their extracted layouts (capacitance only) and the other cells from their
-schematics with estimated wire loads. Run A is `signoff run
+Source "extracted" means that every cell is simulated from its extracted
+layout (capacitance only), with estimated wire loads on the nets between
+cells. Run A is `signoff run
 signoff/preamp.toml` (part of `make test`), run B `make mismatch-200`,
 run C `make trim-yield`, run D the model bench at the five corners
 (`signoff sim signoff/preamp.toml model --corner
@@ -501,16 +501,19 @@ the corner of its run, through the same netlists as the other benches.
   common-mode current into the pair's rest imbalance, the out1 to load_a
   asymmetry and a remainder (section 4.3).
 - amp_output alone, with out1 and vout held, gives M6's transconductance
-  into vout, its conductance at vout, and the conductance that the
-  buffer and its sink present at out1.
+  into vout, its conductance at vout, the conductance that the
+  buffer and its sink present at out1, and the DC current that the
+  buffer's sink takes from out1 beyond its source, which is the buffer's
+  nominal offset term.
 - The DAC alone, with its outputs held at load_a and out1, gives the unit
   current, its midscale term, the currents of both outputs and the
   conductance of trim_b.
 - The network alone gives beta, its conductance at sense and its source
   resistance at fb.
-- Replicas of each offset source on the amplifier's own node voltages, 64
-  of each with its degeneration, give the nominal currents and, with
-  mismatch on, each source's sigma. One more MP1 replica with its drain
+- Replicas of each offset source on the amplifier's own node voltages
+  give the pair's and the mirror's nominal currents (one copy of each
+  group) and, with mismatch on, each source's sigma (64 copies of each
+  group with its degeneration). One more MP1 replica with its drain
   at load_a, where MP2's drain sits, gives the pair's nominal term, and
   one of the tail with its drain stepped gives the tail's conductance.
 - The nominal channel, closed at gain 10, gives its untrimmed offset
@@ -542,8 +545,15 @@ where d_pair is MP1's current less MP2's and d_mirror the mirror's
 output side less its diode side, i_sink - i_source is the buffer's sink
 against its source (four matched groups), and i_a - i_b is the DAC's
 steered current, which cancels in the mean of codes 31 and 32 for any
-unit mismatch. Each term has a nominal part, read from replicas at the
-nodes' own voltages, and a random part. The pair's nominal part is not
+unit mismatch. Each term has a nominal part and a random part. The
+pair's and the mirror's nominal parts are read from replicas at the
+nodes' own voltages, and the buffer's from amp_output alone, because
+the schematic's MS and MP6 are single devices of eight fingers, which
+the simulator does not treat exactly as the eight separate fingers of
+the extracted cell. Replicas of the schematic's groups put the buffer's
+term up to 9 nA (0.06 mV at the input) away from the extracted cell's at
+the skewed crossing corners, and the model bench prints that figure as
+buffer_replica_mean_na beside it. The pair's nominal part is not
 zero, because MP1's drain sits at out1 and MP2's at load_a, 7 to 29 mV
 apart at the sign-off corners, and the pair's output conductance turns
 that into a current. After trim
@@ -660,22 +670,55 @@ A conversion should not start before then.
 9 Layout
 ========
 
-amp_input and trim_dac are drawn by the Magic scripts in layout/ from
-the PDK's device generators. The pair is an ABBA/BAAB array of 40 fingers
-with dummies in one n-well on the tail, inside a p+ substrate ring, and
-its drain tracks swap order between the two rows, so dp1 and dp2 carry
-the same extracted capacitance to every net within 5%. The pair's and
-the mirror's drains leave the cell as separate ports. The DAC is a 7 x 9
-common-centroid array with the LSB at the centre and a ring of 36
-dummies. Both pass DRC and LVS in run E.
+Every cell is drawn by a Magic script in layout/ from the PDK's device
+generators, and the channel's benches simulate every cell from its
+extracted netlist (capacitance only). The pair is an ABBA/BAAB array of
+40 fingers with dummies in one n-well on the tail, inside a p+ substrate
+ring, and its drain tracks swap order between the two rows, so dp1 and
+dp2 carry the same extracted capacitance to every net within 5%. The DAC
+is a 7 x 9 common-centroid array with the LSB at the centre and a ring of
+36 dummies. In amp_output the buffer's source and sink are each
+interleaved with their bias replica in one row, with their degeneration
+resistors in ABBA order, and Cc has its bottom plate on vout. The vbt
+diode's 64 units in bias_mirror are the DAC's unit device in one
+orientation, and feedback_network has R9 in the middle of its nine
+series units with a dummy at each end. The following table gives the
+cells from run E, in which all five pass DRC and LVS, each with its own
+row on its extracted netlist.
+
+================= =============== ========== ============================== ============== ========
+Cell              Size (um)       Area (um2) Row                            Limit          Worst
+================= =============== ========== ============================== ============== ========
+bias_mirror       115.0 x 40.4    4,643      tail and DAC unit current      <= 10%         5.9%
+                                             against iref
+amp_input         158.7 x 80.8    12,817     first-stage transconductance   >= 110 uS      147 uS
+amp_output        389.2 x 188.9   73,497     buffer source less sink,       <= 0.3%        0.124%
+                                             sigma of 20 seeds
+trim_dac          104.3 x 50.0    5,217      DNL, 20 seeds                  <= 1 LSB       0.48 LSB
+feedback_network  46.0 x 184.1    8,463      ratio, 3 sigma of 20 seeds     9.95 to 10.1   9.974
+================= =============== ========== ============================== ============== ========
+
+The channel's cells take 104,635 um2 before wiring between them.
+
+.. figure:: bias_mirror.png
+
+   Figure 7. bias_mirror, 115.0 x 40.4 um.
 
 .. figure:: amp_input.png
 
-   Figure 7. amp_input, 158.7 x 80.5 um.
+   Figure 8. amp_input, 158.7 x 80.8 um.
+
+.. figure:: amp_output.png
+
+   Figure 9. amp_output, 389.2 x 188.9 um.
 
 .. figure:: trim_dac.png
 
-   Figure 8. trim_dac, 104.3 x 50.0 um.
+   Figure 10. trim_dac, 104.3 x 50.0 um.
+
+.. figure:: feedback_network.png
+
+   Figure 11. feedback_network, 46.0 x 184.1 um.
 
 10 Verification status
 ======================

@@ -357,21 +357,25 @@ Mirror         plain          degenerated lvt  flicker against the mirror double
 6 Layout
 ========
 
-amp_input and trim_dac are drawn by the Magic scripts in layout/, which
-place the kit's own device generators in the matched patterns and wire
-them with explicit paths. `make layout` writes their GDS into
-build/layout, and `make pictures` draws doc/amp_input.png and
-doc/trim_dac.png from it. The following table gives the two cells from
-`signoff run signoff/core.toml` on this revision.
+Every cell is drawn by a Magic script in layout/, which places the kit's
+own device generators in the matched patterns and wires them with
+explicit paths. `make layout` writes their GDS into build/layout, and
+`make pictures` draws doc/CELL.png from it. The following table gives the
+five cells from `signoff run signoff/core.toml` on this revision.
 
-========== =============== ========== ============== =====
-Cell       Size (um)       Area (um2) Wiring (fF)    LVS
-========== =============== ========== ============== =====
-amp_input  158.7 x 80.5    12,817     882            match
-trim_dac   104.3 x 50.0    5,217      1,051          match
-========== =============== ========== ============== =====
+================= =============== ========== ============== =====
+Cell              Size (um)       Area (um2) Wiring (fF)    LVS
+================= =============== ========== ============== =====
+bias_mirror       115.0 x 40.4    4,643      593            match
+amp_input         158.7 x 80.8    12,817     882            match
+amp_output        389.2 x 188.9   73,497     5,404          match
+trim_dac          104.3 x 50.0    5,217      1,051          match
+feedback_network  46.0 x 184.1    8,463      22             match
+================= =============== ========== ============== =====
 
-The wiring figure is the extracted capacitance of the cell's nets.
+The wiring figure is the extracted capacitance of the cell's nets. The
+channel simulates every cell from its extracted netlist, and spice/ keeps
+only the estimated wire loads between cells.
 
 In amp_input the two pair devices are drawn as 20 fingers of 10/4 um
 each, in two rows of ABBA and BAAB order, so both share one centroid. A
@@ -396,3 +400,48 @@ six bits share the array's centroid. A ring of 36 dummy units surrounds
 the core. The steering pairs and the bit inverters sit to the right of
 the array, and two n-tap lines cross the array at rows placed
 symmetrically about its centre.
+
+In bias_mirror the 64 vbt diode units, the same 1/8 um device as the
+DAC's units, fill 8 rows of 8 in one orientation, with a dummy at each
+row end, and the vbp diode MP5 stands between two 20/4 um dummies in the
+same n-well, which an n-tap ring ties to vdd. The NMOS mirror row below
+is dummy, MN0, MN5, dummy, narrow dummy, MN8, narrow dummy, so each
+device has neighbours of its own width. A p-tap ring surrounds the cell.
+
+In amp_output the buffer's source MS and its replica MP6 share one row of
+80/2 um units with eight fingers each, in the order D A B B A A B B A A B D
+(A for MS, B for MP6), inside an n-well on vdd. Every finger lies within
+15 um of an n-tap, so a tap stripe of diffusion and local interconnect
+runs up each gap between units. Their degeneration resistors lie across
+the block in the order D RS0 RP0 RP1 RS1 D, and the sink's in the order D
+RK0 RN0 RN1 RK1 D, so each pair of groups shares one centroid. The sink
+row holds the stacks MK over ML and MN6 over MN7 in the order D N K K N N
+K K N N K D, with a p-tap stripe between stacks. The five-against-five
+groups cannot share a centroid in one row, and their centroids lie 4 um
+(source) and 4.7 um (sink) apart; the cell's row buffer_balance holds the
+resulting source less sink current. MB and MP7 stand side by side, each
+group in its own n-well tied to its source (x and xr). M7's eighteen
+units form one row with a dummy at each end, above Cc, and M6's eight
+units one row with a dummy at each end, below it. Cc's bottom plate
+(metal 3) is strapped to M6's and M7's drain tracks on vout, and its top
+plate reaches x through a short metal 4 link from MB's source line. The
+internal nets x, xr, vbn, sx, px, kx, nx, k_mid and vbn_mid are labelled,
+so benches and the model can probe them in the extracted netlist. out1
+keeps a free track pitch from k_mid, which took its coupling from 14.1 to
+6.9 fF, and its whole wiring inside the cell is 105 fF.
+
+Magic adds the metal 3 to metal 4 overlap capacitance under Cc's plates,
+0.193 pF from x to vout, although the kit's cap_mim_m3_1 model already
+holds the plate capacitance, so the extracted Cc reads about 4% high.
+That raises the unity-gain phase margin and lowers the UGB. `make
+plate-check` reruns the loop benches at the sign-off corners from a copy
+of the extraction without that one coupling (checks/plate.toml): the
+unity-gain phase margin is then 65.3 deg at ff_hot against 67.1 deg, and
+the UGB 5.63 MHz at ss_hot against 5.44 MHz, so every row holds either
+way.
+
+In feedback_network the ten units and two end dummies stand side by
+side at 3.5 um in one orientation, in the order D R3 R2 R1 R0 R9 R8 R7 R6
+R5 R4 D, so R9 (fb to ref) sits in the middle of the nine series units.
+sense and ref are on the top heads and fb on the bottom heads, 176 um
+apart, and the cell's row network_ratio holds the ratio over 20 samples.

@@ -430,3 +430,84 @@ channel's untrimmed offset as the trim bench reads it, and the project
 row model_offset holds the model's mean within 0.02 mV of it at every CI
 corner. The gap is now 0.0025 mV at worst over the CI corners and
 0.006 mV at fs, 1.62 V, 70 C.
+
+27 Latch-up tap distance in amp_output
+======================================
+
+Seen: Magic's full rules in `signoff run signoff/core.toml --only drc`
+flagged the first drawing of amp_output, where p diffusion in the 80 um
+source fingers and n diffusion in the 48 um sink units and in M6 lay more
+than 15 um from a tap of the other type.
+
+Cause: the rows had taps only in the rings around them, and the long
+fingers reach far from the ring.
+
+Fix: an n-tap stripe of diffusion and local interconnect only, so that
+wiring can cross it, runs up every gap of the source row. The sink stacks
+spread to a 23.5 um pitch with a p-tap stripe between stacks, and a p-tap
+line runs under M6's gate bar.
+
+28 M6 columns at the gate's centre
+==================================
+
+Seen: LVS of the first amp_output failed at M6, with metal 1 spacing
+errors in the same place.
+
+Cause: the script placed M6's source and drain columns at half the
+device length from its centre, written as an integer division in Tcl,
+which gave 0.
+
+Fix: the offset is divided by 2.0. The M6 fault's patch sets the same
+length to 0.15 um, and its copy of the layout passed DRC and LVS.
+
+29 Metal 3 area at Cc's top plate link
+======================================
+
+Seen: Magic flagged a metal 3 area of 0.16 um2 against the 0.24 um2
+minimum in amp_output.
+
+Cause: the via stack that takes x from metal 2 through metal 3 to Cc's
+metal 4 link left only the via's own metal 3 square.
+
+Fix: a 0.5 um square of metal 3 around the stack.
+
+30 Network ratio read from a lost plot
+======================================
+
+Seen: the first network_ratio measure printed no ratio, because the
+vectors of its first operating point were gone when it read the second.
+
+Cause: every op in ngspice opens a new plot, and the first point's
+vectors were read from the current one.
+
+Fix: the measure keeps each operating point's plot name and reads each
+level from its own plot, as the DAC measure does.
+
+31 Model's buffer term on the extracted amp_output
+=================================================
+
+Seen: with amp_output simulated from its layout, `make crossings` read
+the model_offset figure outside 0.02 mV at six of the nine crossings,
+-0.052 mV at sf, 1.98 V, 70 C with low passives and +0.038 mV at fs,
+1.62 V, 70 C with high passives, and -0.0127 mV at ss_hot in CI, against
+0.0078 mV at worst before. The channel's own untrimmed offset had moved
+by less than 0.001 mV.
+
+Cause: the model took the buffer's nominal term from copies of the
+schematic's groups, where MS and MP6 are single devices of eight
+fingers. Magic extracts them as eight separate 80/2 um devices, and the
+simulator gives the eight-finger device 0.087% more current than eight
+separate fingers at the same bias (fs corner, 70 C). The channel's vbn
+came out 0.1 mV lower than the copies assumed, which moved the
+copies' sink current by up to 9 nA.
+
+Fix: a first attempt drew MS and MP6 in the schematic as 40 single
+fingers each, as extracted. It brought the worst gap to 0.010 mV, but
+the mismatch replica deck grew to 7,300 instances and about 6.8 GB, and
+parallel model runs were ended by the system for lack of memory. The
+schematic keeps its eight-finger devices, and the model now takes the
+buffer's nominal term from amp_output alone at the channel's rest, the
+DC current its sink draws from out1 beyond its source. The gap is now
+0.0078 mV at worst over the five CI corners and the nine crossings. The
+copies still give the buffer's sigma, and their nominal term is printed
+as buffer_replica_mean_na.

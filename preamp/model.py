@@ -203,7 +203,7 @@ class OffsetSources(Checked):
     bias_sink_sigma: float     # A, vbn diode MN6/MN7
     pair_mean: float           # A, MP1 at out1 less MP2 at load_a, nominal
     mirror_mean: float         # A, output branch less diode branch, nominal
-    buffer_mean: float         # A, sink less source, nominal
+    buffer_mean: float         # A, sink less source, nominal, amp_output alone
     dac_midscale: float        # A, i_a - i_b, mean of codes 31 and 32
 
     positive = ("gm1",)
