@@ -12,14 +12,14 @@ autumn-preamp: trimmed gain-of-10 biopotential preamplifier, SKY130
 - Closed-loop gain of 10 (9.987 at tt) set by ten matched res_high_po units
 - Input noise of 2.88 uVrms from 0.5 to 150 Hz at tt and midscale, 3.70 uVrms
   worst over the corners and the trim codes
-- Input offset within 0.11 mV after trim over 200 mismatch seeds, from
-  0.63 mV sigma before trim
+- Input offset within 0.10 mV after trim over 200 mismatch seeds, from
+  0.64 mV sigma before trim
 - 6-bit offset trim with a 0.181 mV step, set through static CMOS pins
 - Drives a SAR converter's 10 pF sampling capacitor directly, settling to
-  1 mV in 1.76 us at worst
+  1 mV in 1.77 us at worst
 - 0.317 mW from 1.8 V at tt, 1.62 V to 1.98 V and 0 C to 70 C
 - Two-stage amplifier with current-buffer (Ahuja) compensation, 76 dB open
-  loop gain and 5.5 MHz unity-gain bandwidth at worst
+  loop gain and 5.4 MHz unity-gain bandwidth at worst
 - Python model of gain error, offset and noise, fed by block simulations
 
 2 Description
@@ -38,7 +38,9 @@ returns through a PMOS common-gate buffer, so its feedforward path is cut
 and the output pole moves above the unity-gain frequency.
 
 The channel is drawn in the SkyWater SKY130 PDK (sky130A) with 1.8 V
-devices, res_high_po_2p85 resistors and cap_mim_m3_1 capacitors.
+devices, res_high_po_2p85 resistors and cap_mim_m3_1 capacitors. Its five
+cells take 0.105 mm2, and every figure of this datasheet marked
+"extracted" is simulated from their extracted layouts.
 
 2.1 Block diagram
 -----------------
@@ -112,7 +114,7 @@ within 1% of its value at ref. Run H, `make output-range`, sweeps the
 closed-loop channel at the five sign-off corners and at the nine crossing
 corners of section 4.3, and the table gives the narrowest range over all
 of them. Over the sign-off corners alone the range ends at 0.12 to 0.18 V
-below and at 1.47 to 1.84 V above. The low end rises to 0.358 V at fs,
+below and at 1.47 to 1.84 V above. The low end rises to 0.357 V at fs,
 1.98 V, 70 C with low passives, and the high end falls to 1.433 V at fs,
 1.62 V, 70 C with high passives (doc/crossings.rst lists every corner). A
 signal may therefore swing 0.24 V below ref and 0.83 V above it at every
@@ -150,31 +152,31 @@ cmrr-bias`, all on this revision.
 ============================================ =========== ======== ======== ======== ====== ============ ===
 Parameter                                    Limit       Min      Typ      Max      Unit   Source       Run
 ============================================ =========== ======== ======== ======== ====== ============ ===
-Open-loop DC gain, network and 10 pF load    >= 66       76.7     81.1     82.9     dB     extracted    A
-Unity-gain bandwidth, 10 pF                  >= 4        5.49     6.13     6.71     MHz    extracted    A
-Phase margin, unity gain, 0.6 V, 10 pF       >= 60       64.8     72.3     79.3     deg    extracted    A
-Phase margin, gain of 10, 10 pF              >= 60       79.0     79.2     79.5     deg    extracted    A
+Open-loop DC gain, network and 10 pF load    >= 66       76.8     81.1     82.9     dB     extracted    A
+Unity-gain bandwidth, 10 pF                  >= 4        5.44     6.02     6.54     MHz    extracted    A
+Phase margin, unity gain, 0.6 V, 10 pF       >= 60       67.1     74.5     81.4     deg    extracted    A
+Phase margin, gain of 10, 10 pF              >= 60       79.5     79.7     80.0     deg    extracted    A
 CMRR at DC (stretch)                         >= 80                85.7              dB     extracted    A
 Closed-loop gain, 50 mV rising step          9.9 to 10.1 9.974    9.987    9.990    V/V    extracted    A
 Closed-loop gain, 20 mV falling step         9.9 to 10.1 9.962    9.985    9.989    V/V    extracted    A
-Closed-loop gain, 50 mV falling step                     9.900    9.963    9.975    V/V    extracted    A
-Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.951             10.015   V/V    extracted    A
-Closed-loop gain, 3 sigma over 200 seeds                 9.956             10.015   V/V    extracted    B
+Closed-loop gain, 50 mV falling step                     9.901    9.963    9.975    V/V    extracted    A
+Closed-loop gain, 3 sigma over 20 seeds      9.9 to 10.1 9.954             10.014   V/V    extracted    A
+Closed-loop gain, 3 sigma over 200 seeds                 9.959             10.014   V/V    extracted    B
 Input noise, 0.5 to 150 Hz, worst code       <= 6        2.56     3.02     3.70     uVrms  extracted    A
 Input noise, 0.5 to 150 Hz, code 32                      2.42     2.88     3.56     uVrms  extracted    A
 Supply power                                 <= 0.4               0.317             mW     extracted    A
-Settling to 1 mV, rising, plate from 0 V     <= 5        1.40     1.56     1.76     us     extracted    A
-Settling to 1 mV, falling, plate from vdd    <= 5        0.10     0.49     0.79     us     extracted    A
-Power-up after iref, to 1 mV of rest                     9.67     10.1     10.6     us     extracted    A
-Offset before trim, sigma of 20 seeds        reported             0.544             mV     extracted    A
-Offset before trim, sigma of 200 seeds                            0.634             mV     extracted    B
+Settling to 1 mV, rising, plate from 0 V     <= 5        1.41     1.57     1.77     us     extracted    A
+Settling to 1 mV, falling, plate from vdd    <= 5        0.11     0.50     0.82     us     extracted    A
+Power-up after iref, to 1 mV of rest                     9.91     10.4     10.9     us     extracted    A
+Offset before trim, sigma of 20 seeds        reported             0.756             mV     extracted    A
+Offset before trim, sigma of 200 seeds                            0.638             mV     extracted    B
 Offset before trim, sigma                                         0.669             mV     model        C
-Offset after trim, 20 seeds                  within 0.3  -0.092            0.085    mV     extracted    A
-Offset after trim, 200 seeds                             -0.102            0.103    mV     extracted    B
+Offset after trim, 20 seeds                  within 0.3  -0.093            0.078    mV     extracted    A
+Offset after trim, 200 seeds                             -0.096            0.095    mV     extracted    B
 Offset after trim, 10,000 modelled parts                 -0.140            0.137    mV     model        C
-Untrimmed offset over half-range, 3 sigma    within 0.75 -0.301            0.275           extracted    A
+Untrimmed offset over half-range, 3 sigma    within 0.75 -0.433            0.364           extracted    A
 Trim step, input-referred                                         0.181             mV     model        C
-Model gain error against the transistors     within 10%  -0.00001 0.00005  0.0003   %      model        A
+Model gain error against the transistors     within 10%  -0.0031  -0.0031  0.0003   %      model        A
 Model's untrimmed mean less the channel's    within 0.02 -0.0014  0.0005   0.0025   mV     model        A
 First-stage transconductance                 >= 110      147               178      uS     extracted    E
 Trim DAC DNL, 20 seeds                       <= 1                          0.48     LSB    extracted    E
@@ -201,7 +203,7 @@ Parameter                                    Limit       Worst    Corner   Unit 
 ============================================ =========== ======== ======== ====== ============
 Tail VSD above its saturation voltage        >= 50       203      ss_cold  mV     extracted
 Pair VSD above its saturation voltage        >= 80       215      ff_hot   mV     extracted
-Lowest buffer node, plate at 0 V             >= -300     166      ff_hot   mV     extracted
+Lowest buffer node, plate at 0 V             >= -300     249      ff_hot   mV     extracted
 Shift of vout while the switch is open       <= 2        0.068    ff_hot   mV     extracted
 Noise outside amp_input, code 32             <= 1.2      0.79     ff_hot   uVrms  extracted
 ============================================ =========== ======== ======== ====== ============
@@ -245,16 +247,16 @@ same corners.
 ================================ ================= ====================== ======================
 Corner                           Gain, 20 seeds    Common-mode term       Loop term
 ================================ ================= ====================== ======================
-fs, 1.62 V, 70 C, high passives  9.987 to 10.068   -7049 ppm              2979 ppm
-fs, 1.98 V, 70 C, low passives   9.865 to 9.920    +7598 ppm              3334 ppm
-tt, 1.8 V, 27 C (run A)          9.959 to 10.006   +52 ppm                877 ppm
+fs, 1.62 V, 70 C, high passives  9.997 to 10.065   -7019 ppm              2972 ppm
+fs, 1.98 V, 70 C, low passives   9.873 to 9.917    +7579 ppm              3326 ppm
+tt, 1.8 V, 27 C (run A)          9.968 to 10.007   +52 ppm                876 ppm
 ================================ ================= ====================== ======================
 
 At fs, 1.98 V and low passives the gain's 3 sigma spread over the 20
-seeds reaches 9.856, below the 9.9 that the specification holds at tt
-alone. These 20-seed figures are from the run of this revision, whose
-seeds draw other parts than before the buffer's replicas moved into
-amp_output.
+seeds reaches 9.863, below the 9.9 that the specification holds at tt
+alone. These 20-seed figures are from the run of this revision, with
+every cell extracted, whose seeds draw other parts than on earlier
+revisions.
 
 CMRR is a stretch row, held at tt with the 5 uA bench current, and it
 rests on a balance. amp_input's common-mode current into out1 comes
@@ -277,15 +279,15 @@ gives them, as the model bench prints them, from run K (tt, 4, 5 and
 Condition                       CMRR     out1 less Asymmetry   Imbalance   Remainder
                                          load_a
 =============================== ======== ========= =========== =========== ===========
-tt, 4 uA                        71.9 dB  35.5 mV   -37.6 nS    0.00 nS     1.85 nS
-tt, 5 uA                        85.7 dB  7.1 mV    -11.2 nS    0.25 nS     2.36 nS
-tt, 6 uA                        71.0 dB  -21.3 mV  49.2 nS     1.59 nS     2.75 nS
+tt, 4 uA                        71.9 dB  35.5 mV   -37.5 nS    0.00 nS     1.85 nS
+tt, 5 uA                        85.7 dB  7.1 mV    -11.2 nS    0.25 nS     2.35 nS
+tt, 6 uA                        71.0 dB  -21.3 mV  49.0 nS     1.58 nS     2.75 nS
 ff, 1.62 V, 70 C, low           57.1 dB  31.7 mV   -209 nS     0.25 nS     1.91 nS
-ff, 1.98 V, 0 C, high           74.9 dB  -11.9 mV  28.0 nS     1.38 nS     1.33 nS
-fs, 1.62 V, 70 C, high          43.1 dB  -15.6 mV  877 nS      113 nS      -24.4 nS
-fs, 1.98 V, 70 C, low           42.4 dB  26.7 mV   -1066 nS    -13.2 nS    -6.41 nS
+ff, 1.98 V, 0 C, high           75.0 dB  -11.8 mV  27.8 nS     1.37 nS     1.33 nS
+fs, 1.62 V, 70 C, high          43.1 dB  -15.5 mV  873 nS      113 nS      -24.3 nS
+fs, 1.98 V, 70 C, low           42.4 dB  26.7 mV   -1062 nS    -13.1 nS    -6.39 nS
 fs, 1.98 V, 0 C, low            58.3 dB  29.7 mV   -202 nS     -0.37 nS    1.11 nS
-sf, 1.62 V, 70 C, high          79.8 dB  -15.6 mV  10.9 nS     -0.87 nS    6.30 nS
+sf, 1.62 V, 70 C, high          79.8 dB  -15.6 mV  10.8 nS     -0.87 nS    6.29 nS
 =============================== ======== ========= =========== =========== ===========
 
 At the fs corners and 70 C the pair's fast low-VT PMOS runs closest to
@@ -305,9 +307,9 @@ lists every part.
 ================================ ============= ============= ============= =============
 Parts                            Trimmed       0 C           70 C          Worst part
 ================================ ============= ============= ============= =============
-20 seeds, tt, 1.8 V              -0.092 to     -0.114 to     -0.157 to     -0.157 mV
-                                 +0.085 mV     +0.139 mV     +0.094 mV     at 70 C
-Nominal part, fs, 1.62 V, high   -0.085 mV     -0.005 mV     -0.445 mV     -0.445 mV
+20 seeds, tt, 1.8 V              -0.093 to     -0.075 to     -0.221 to     -0.221 mV
+                                 +0.078 mV     +0.108 mV     +0.096 mV     at 70 C
+Nominal part, fs, 1.62 V, high   -0.084 mV     -0.004 mV     -0.443 mV     -0.443 mV
 passives                                                                   at 70 C
 ================================ ============= ============= ============= =============
 
@@ -331,17 +333,17 @@ bench.
 Corner             A0,       A0,       CMRR     Gain,       Gain error   Difference
                    model     amplifier          model
 ================== ========= ========= ======== =========== ============ =============
-tt                 81.13 dB  81.13 dB  85.7 dB  9.9862      0.0929 %     0.00005 %
-ss_cold            82.92 dB  82.92 dB  81.0 dB  9.9897      0.0625 %     0.0003 %
+tt                 81.14 dB  81.14 dB  85.7 dB  9.9862      0.0928 %     -0.0031 %
+ss_cold            82.93 dB  82.93 dB  81.1 dB  9.9897      0.0625 %     0.0003 %
 ss_hot             81.43 dB  81.43 dB  72.8 dB  9.9899      0.0618 %     0.0002 %
-ff_cold            80.13 dB  80.13 dB  69.3 dB  9.9814      0.1326 %     0.00002 %
-ff_hot             76.75 dB  76.75 dB  57.5 dB  9.9671      0.2780 %     -0.00001 %
-fs, 1.62 V, 70 C   70.49 dB  70.49 dB  43.0 dB  10.037      -0.4063 %    -0.00003 %
-fs, 1.98 V, 70 C   69.51 dB  69.51 dB  42.4 dB  9.8862      1.0865 %     0.000002 %
+ff_cold            80.14 dB  80.14 dB  69.3 dB  9.9814      0.1324 %     0.00002 %
+ff_hot             76.76 dB  76.76 dB  57.5 dB  9.9671      0.2776 %     -0.00001 %
+fs, 1.62 V, 70 C   70.51 dB  70.51 dB  43.1 dB  10.037      -0.4041 %    -0.00003 %
+fs, 1.98 V, 70 C   69.53 dB  69.53 dB  42.4 dB  9.8865      1.0839 %     0.000002 %
 ================== ========= ========= ======== =========== ============ =============
 
 Without its common-mode term the model would miss the tt gain error by
-5.6% (877 ppm against 929 ppm). At the fs corners that term is larger
+5.6% (876 ppm against 928 ppm). At the fs corners that term is larger
 than the loop term, and at 1.62 V it turns the error negative.
 
 The model's offset before trim is a prediction of its own. The sum of
@@ -356,12 +358,12 @@ the two fs corners of the table above (extracted).
 Corner             Pair term    Model mean   Channel      Difference
 ================== ============ ============ ============ ============
 tt                 +0.033 mV    -0.121 mV    -0.122 mV    +0.0005 mV
-ss_cold            -0.051 mV    -0.217 mV    -0.219 mV    +0.0021 mV
-ss_hot             -0.086 mV    -0.336 mV    -0.339 mV    +0.0025 mV
+ss_cold            -0.051 mV    -0.217 mV    -0.219 mV    +0.0020 mV
+ss_hot             -0.086 mV    -0.336 mV    -0.338 mV    +0.0025 mV
 ff_cold            +0.153 mV    +0.078 mV    +0.078 mV    -0.0008 mV
 ff_hot             +0.221 mV    +0.058 mV    +0.059 mV    -0.0014 mV
-fs, 1.62 V, 70 C   -0.436 mV    -0.746 mV    -0.752 mV    +0.0059 mV
-fs, 1.98 V, 70 C   +0.564 mV    +0.356 mV    +0.364 mV    -0.0078 mV
+fs, 1.62 V, 70 C   -0.435 mV    -0.745 mV    -0.751 mV    +0.0059 mV
+fs, 1.98 V, 70 C   +0.563 mV    +0.354 mV    +0.362 mV    -0.0078 mV
 ================== ============ ============ ============ ============
 
 The pair term is the current that the pair's output conductance leaves
@@ -647,12 +649,12 @@ The trim step is the range from code 0 to code 63 over 63. It is 7% below
 its 27 C value at 0 C and 9% above it at 70 C, so a part whose untrimmed
 offset is Vos drifts after trim by about -0.07 Vos at 0 C and +0.09 Vos at
 70 C, besides the nominal part's own shift in the table. Over the 20
-seeds of run F, trimmed at tt, the worst part reads -0.157 mV at 70 C,
+seeds of run F, trimmed at tt, the worst part reads -0.221 mV at 70 C,
 inside the 0.3 mV of the trim row, which is held at 27 C alone. A part
 further out (1.9 mV, 3 sigma of the 200-seed run B) moves by about
 0.17 mV at 70 C, which with its residual of up to 0.14 mV can go beyond
 0.3 mV. At the fs corner with high passives the nominal part already
-reads -0.445 mV at 70 C after a trim at 27 C (section 4.3). A part that
+reads -0.443 mV at 70 C after a trim at 27 C (section 4.3). A part that
 must hold 0.3 mV over temperature is best trimmed at its operating
 temperature, or biased with an iref that rises with absolute
 temperature, which holds the step; neither was simulated here.
@@ -663,8 +665,8 @@ temperature, which holds the step; neither was simulated here.
 The bias comes from iref, and the channel starts from a supply ramp with
 no start-up circuit. In the channel bench the supply and the trim code
 ramp up together over 5 us, the 5 uA of iref arrives 10 us later, and
-vout comes within 1 mV of its rest level 10.1 us after iref at tt, and
-9.7 us (ff_hot) to 10.6 us (ss_cold) over the sign-off corners (run A).
+vout comes within 1 mV of its rest level 10.4 us after iref at tt, and
+9.9 us (ff_hot) to 10.9 us (ss_cold) over the sign-off corners (run A).
 A conversion should not start before then.
 
 9 Layout
@@ -723,23 +725,26 @@ The channel's cells take 104,635 um2 before wiring between them.
 10 Verification status
 ======================
 
-Every row of the specification is met in run A, the cells' own rows and
-DRC and LVS in run E, and signoff/pending, which CI prints, is empty.
+Every row of the specification is met in run A on the extracted layouts
+of all five cells, the cells' own rows and DRC and LVS in run E, and
+signoff/pending, which CI prints, is empty.
 What was not run is listed here.
 
 - Antenna and density rules are not run on the drawn cells.
-- bias_mirror, amp_output and feedback_network have no layout; they are
-  simulated from their schematics with estimated wire loads.
+- The nets between cells carry estimated wire loads (spice/), since the
+  channel has no top-level layout that joins the five cells.
 - Extraction is of capacitance only; the wire resistance of the drawn
   cells is not extracted.
 - Noise is from .noise, because ngspice has no noise in transient; the
   channel has no clocked block inside it.
 - Each sign-off corner is run once, and mismatch is sampled at tt alone
   (20 seeds in CI, 200 in run B).
-- The buffer's source less sink current has no row of its own yet. It
-  belongs to amp_output's layout, whose interleaved replicas it guards,
-  and a reviewer's scratch deck read a sigma of 0.150% over the 20 CI
-  seeds against the 0.3% budget.
+- Magic adds 0.193 pF of metal 3 to metal 4 overlap under Cc's plates,
+  which the kit's MIM model already holds, so the extracted Cc reads
+  about 4% high. The sign-off simulates Magic's extraction as it is. With
+  that one coupling taken out (`make plate-check`), the unity-gain phase
+  margin is 65.3 deg at ff_hot and the UGB 5.63 MHz at ss_hot, and every
+  row of the openloop, unity_loop and channel_loop benches still holds.
 - CMRR is held at tt with the 5 uA bench current only; section 4.3
   gives it over the bench current's tolerance and at the crossings.
 
@@ -761,6 +766,6 @@ The M6 fault keeps the bias working, so every figure is still printed,
 and it moves the model with the transistors. On a patched copy
 (`signoff sim signoff/preamp.toml openloop model --corner tt,ff_hot`) the
 openloop bench reads an A0 of 65.58 dB at tt and 60.82 dB at ff_hot, and
-the model 65.58 and 60.81 dB, against 81.13 and 76.75 dB without it. The
+the model 65.58 and 60.81 dB, against 81.14 and 76.75 dB without it. The
 model's second stage falls from 39.9 to 24.1 dB at tt, because M6's
 output conductance takes the conductance at vout from 8.8 to 99 uS.

@@ -190,8 +190,10 @@ doc/failures.rst), so the buffer current was not raised.
 The margin at the fast corners also rises with the capacitance at x. With
 MS drawn as single 640 um fingers, which doubles its drain area on x,
 unity_loop read about 1.5 deg more at ff_cold and ff_hot than with the
-eight fingers of the schematic. The eight-finger estimate is the one
-signed off, and the drawn cell must be checked against it.
+eight fingers of the schematic. The drawn cell keeps eight fingers a
+unit, and with it extracted the unity-gain margin at ff_hot reads 67.1 deg
+against 64.8 deg on the schematic. About 1.8 deg of that rise comes from
+the plate overlap that Magic adds to Cc (section 6).
 
 3.5 Buffer bias
 ---------------

@@ -275,8 +275,8 @@ table gives the findings.
      - an offset probe at 0, 27 and 70 C at the fs, sf, tt and ss_hot
        corners; the transfer sweep of plots/plots.toml at fs, high
        passives, 27 and 70 C; `make trim-drift` at tt and fs
-     - the nominal fs part, trimmed at 27 C and 1.62 V, reads -0.445 mV
-       at 70 C; the 20 tt seeds stay within 0.157 mV (`make trim-drift`,
+     - the nominal fs part, trimmed at 27 C and 1.62 V, reads -0.443 mV
+       at 70 C; the 20 tt seeds stay within 0.221 mV (`make trim-drift`,
        doc/records.rst section 3); doc/datasheet.rst, sections 4.3 and
        8.3, which also give the trim step's rise with temperature (+9% at
        70 C at tt)
@@ -396,8 +396,8 @@ trim_dac extracted) unless another run is named.
        reads them with the code held at 0 and 70 C and 1.62 and 1.98 V,
        then the nominal part at fs with high passives.
      - `make trim-drift`, doc/records.rst section 3
-     - no part of the 20 beyond 0.3 mV (worst -0.157 mV at 70 C); the
-       nominal fs part reads -0.445 mV at 70 C, a listed failure that
+     - no part of the 20 beyond 0.3 mV (worst -0.221 mV at 70 C); the
+       nominal fs part reads -0.443 mV at 70 C, a listed failure that
        sets the chopped variant's drift budget
    * - R25
      - The groups outside the pair and mirror gave 1.59 uVrms at tt,
@@ -477,8 +477,8 @@ findings.
        out1's level (a level device whose drain sits at VGS6).
      - the drift record at tt and fs
      - R24 stays open for the chopped variant; `make trim-drift` reads
-       every tt seed within 0.157 mV and the nominal fs part at
-       -0.445 mV at 70 C (doc/records.rst, section 3)
+       every tt seed within 0.221 mV and the nominal fs part at
+       -0.443 mV at 70 C (doc/records.rst, section 3)
    * - B4
      - doc/design.rst quoted noise and DAC figures from before the longer
        iref mirror.
@@ -542,7 +542,7 @@ extracted and the other cells schematic.
        the CI corners, and -0.0078 to +0.0059 mV at the nine crossings
        (+0.0059 mV at fs, 1.62 V, 70 C, against 0.44 mV before); the
        model's untrimmed sigma, 0.669 mV, stands beside the 200 seeds'
-       0.634 mV in doc/records.rst section 2
+       0.638 mV in doc/records.rst section 2
    * - R34
      - The buffer's source and sink copy replicas in bias_mirror
        through degeneration with gm R near 4, so a gradient between two
@@ -556,8 +556,9 @@ extracted and the other cells schematic.
        core row on the buffer's source less sink current comes with the
        drawn amp_output
      - every figure at tt unchanged within 0.03% (settling 1.5619 to
-       1.5615 us, from the vbn wire load that went); the core row is not
-       built yet, because amp_output has no layout
+       1.5615 us, from the vbn wire load that went); with amp_output
+       drawn, the core row buffer_balance reads a sigma of 0.124% over 20
+       seeds at tt on the extracted cell, against 0.3%
    * - R35
      - closed_loop_gain read the 50 mV falling step, which takes vout to
        0.1 V, below the linear output range, so the row read the output
@@ -579,7 +580,7 @@ extracted and the other cells schematic.
      - `make output-range` also sweeps the nine crossings, and the
        datasheet gives the narrowest range with its corners.
      - `make output-range`; doc/crossings.rst section 2.2
-     - 0.358 V at the low end (fs, 1.98 V, 70 C, low passives) and
+     - 0.357 V at the low end (fs, 1.98 V, 70 C, low passives) and
        1.433 V at the high end (fs, 1.62 V, 70 C, high passives)
    * - R37
      - CMRR is met at tt with the 5 uA bench current but falls to 71 to
@@ -595,7 +596,7 @@ extracted and the other cells schematic.
        crossings`; datasheet section 4.3
      - CMRR 85.7 dB at 5 uA, 71.9 dB at 4 uA and 71.0 dB at 6 uA at tt,
        where out1 less load_a moves from 35.5 to -21.3 mV and the
-       asymmetry term from -37.6 to +49.2 nS; 42.4 dB at worst at the
+       asymmetry term from -37.5 to +49.0 nS; 42.4 dB at worst at the
        crossings (fs, 1.98 V, 70 C), again from the asymmetry term
        (doc/datasheet.rst section 4.3)
    * - R38
@@ -659,7 +660,8 @@ following table gives its two findings.
        samples, beside its DRC and LVS. It is not added on the schematic
        ahead of the layout it guards.
      - the core configuration once amp_output is drawn
-     - not built; amp_output has no layout on this revision
+     - buffer_balance in signoff/core.toml on the extracted amp_output:
+       sigma 0.124% over 20 seeds at tt, nominal +0.138%
 
 The reviewer found sound, from its runs: the operating point is
 identical to every printed digit at all 14 corners, vbn 0.8993 V and

@@ -13,8 +13,8 @@ autumn-preamp long records
 offsets from the model's mean and sigma (seed 1). Each part gets its own
 DAC, with every one of its 63 units drawn from the model's unit sigma, and
 is trimmed by the production search of preamp/trim.py on that DAC. The
-model takes every parameter from the bench's block runs at tt, with
-amp_input and trim_dac extracted and the other cells schematic.
+model takes every parameter from the bench's block runs at tt, with every
+cell extracted.
 
 The following table gives the model's parameters and the result of the run
 on this revision.
@@ -46,8 +46,8 @@ own 200-seed trim run on transistors.
 
 `make mismatch-200` runs the trim bench at tt over 200 mismatch seeds (the
 production search on preamp_channel, one ngspice process a seed), with
-amp_input and trim_dac extracted and the other cells schematic. It took
-6 min with three jobs, beside five other single-core runs.
+every cell extracted. It took about 21 min with four jobs, beside the
+crossing run's four.
 
 The following table gives the result beside the model's prediction.
 
@@ -55,25 +55,30 @@ The following table gives the result beside the model's prediction.
 Figure                             200 seeds        Model
 ================================== ================ ==============
 Seeds that failed to run or trim   0                (0 of 10,000)
-Untrimmed offset mean              -0.104 mV        -0.121 mV
-Untrimmed offset sigma             0.634 mV         0.669 mV
-Trimmed offset, lowest             -0.102 mV        -0.140 mV
-Trimmed offset, highest            0.103 mV         0.137 mV
+Untrimmed offset mean              -0.098 mV        -0.121 mV
+Untrimmed offset sigma             0.638 mV         0.669 mV
+Trimmed offset, lowest             -0.096 mV        -0.140 mV
+Trimmed offset, highest            0.095 mV         0.137 mV
 Seeds outside 0.3 mV after trim    0                0
-Untrimmed over half-range, 3 sigma 0.351
-Closed-loop gain, 3 sigma          9.956 to 10.015
+Untrimmed over half-range, 3 sigma 0.352
+Closed-loop gain, 3 sigma          9.959 to 10.014
 ================================== ================ ==============
 
-Every seed trims within 0.3 mV, with 0.19 mV of margin. The model's
-untrimmed sigma is 6% above the transistors', inside the sampling error
-of a 64-replica sigma (about 9%). The model's mean, which now includes
-the pair's own nominal term, is 0.017 mV below the 200 seeds' mean,
-inside that mean's standard error of 0.045 mV, and the model bench holds
-it within 0.003 mV of the nominal channel at every sign-off corner (the
-model_offset row). The model's step of 0.181 mV equals the transistors'
-mean step of 0.182 mV (sigma 0.002 mV), taken from each seed's untrimmed
-offset over its offset_to_range, for the 179 seeds whose offset_to_range
-is above 0.02 in magnitude.
+Every seed trims within 0.3 mV, with 0.20 mV of margin. The model's
+untrimmed sigma is 5% above the transistors', inside the sampling error
+of a 64-replica sigma (about 9%). The model's mean is 0.023 mV below the
+200 seeds' mean, inside that mean's standard error of 0.045 mV, and the
+model bench holds it within 0.003 mV of the nominal channel at every
+sign-off corner (the model_offset row). The model's step of 0.181 mV
+equals the transistors' mean step of 0.181 mV (sigma 0.002 mV), taken
+from each seed's untrimmed offset over its offset_to_range, for the 173
+seeds whose offset_to_range is above 0.02 in magnitude.
+
+The CI run's 20 seeds read an untrimmed sigma of 0.756 mV on this
+revision, against 0.544 mV on the revision before, with every cell now
+extracted. Extraction numbers the devices anew, so each seed draws its
+mismatch onto other devices, and a sigma from 20 seeds has a standard
+error of about 16%. The 200 seeds read 0.638 mV against 0.634 mV before.
 
 3 Trimmed offset over temperature and supply
 ============================================
@@ -97,8 +102,7 @@ and the value that the trim bench itself prints for that seed, within
 0.001 mV. In the run below both differences were 0.000000 mV.
 
 The figures are from `make trim-drift JOBS=4` on this revision, with
-amp_input and trim_dac extracted and the other cells schematic. The
-target prints its tables as they stand here.
+every cell extracted. The target prints its tables as they stand here.
 
 The following table gives the 20 parts, worst first, as input offsets in
 mV with the code held from the trim at 27 C and 1.8 V. Worst is the
@@ -108,36 +112,38 @@ largest offset in magnitude over the trim condition and the four others.
 Part Code Untrimmed  Untrimmed  Trimmed 0 C    70 C   1.62 V 1.98 V Worst
           (trim run) (read run)
 ==== ==== ========== ========== ======= ====== ====== ====== ====== ======
-11   35   +0.558     +0.558     -0.043  +0.018 -0.157 -0.029 -0.056 -0.157
-8    34   +0.354     +0.354     -0.066  -0.030 -0.151 -0.049 -0.081 -0.151
-5    38   +1.190     +1.190     +0.039  +0.139 -0.125 +0.055 +0.025 +0.139
-6    34   +0.433     +0.433     -0.043  -0.007 -0.119 -0.031 -0.054 -0.119
-14   33   +0.195     +0.195     -0.042  -0.013 -0.118 -0.027 -0.056 -0.118
-10   29   -0.531     -0.531     -0.092  -0.114 -0.093 -0.079 -0.102 -0.114
-1    30   -0.352     -0.352     -0.083  -0.080 -0.108 -0.077 -0.088 -0.108
-13   24   -1.244     -1.244     +0.085  +0.059 +0.094 +0.093 +0.080 +0.094
-2    29   -0.386     -0.386     +0.073  +0.080 +0.035 +0.083 +0.064 +0.083
-9    30   -0.225     -0.225     +0.040  +0.082 -0.044 +0.047 +0.034 +0.082
-4    33   +0.334     +0.334     +0.043  +0.074 -0.030 +0.057 +0.031 +0.074
-17   33   +0.260     +0.260     +0.053  +0.074 +0.002 +0.064 +0.043 +0.074
-3    32   +0.144     +0.144     +0.057  +0.073 +0.011 +0.067 +0.048 +0.073
-7    29   -0.405     -0.405     +0.041  +0.069 -0.025 +0.050 +0.032 +0.069
-20   32   +0.074     +0.074     -0.004  +0.024 -0.067 +0.006 -0.012 -0.067
-18   29   -0.420     -0.420     +0.042  +0.037 +0.018 +0.052 +0.033 +0.052
-12   28   -0.660     -0.660     -0.028  -0.032 -0.050 -0.017 -0.037 -0.050
-15   32   +0.081     +0.081     +0.008  +0.021 -0.044 +0.023 -0.004 -0.044
-16   30   -0.257     -0.257     -0.019  -0.035 -0.028 -0.007 -0.029 -0.035
-19   28   -0.664     -0.664     +0.010  +0.006 -0.010 +0.018 +0.004 +0.018
+8    39   +1.259     +1.259     -0.085  -0.011 -0.221 -0.067 -0.102 -0.221
+16   35   +0.566     +0.566     -0.093  -0.053 -0.175 -0.079 -0.105 -0.175
+7    33   +0.223     +0.223     -0.056  +0.000 -0.165 -0.043 -0.068 -0.165
+12   35   +0.659     +0.659     +0.004  +0.066 -0.114 +0.016 -0.008 -0.114
+5    34   +0.541     +0.541     +0.053  +0.108 -0.051 +0.067 +0.040 +0.108
+13   26   -0.943     -0.943     +0.061  +0.013 +0.096 +0.070 +0.053 +0.096
+18   33   +0.330     +0.330     +0.078  +0.096 +0.025 +0.092 +0.066 +0.096
+19   32   +0.235     +0.235     +0.077  +0.095 +0.024 +0.089 +0.065 +0.095
+9    29   -0.348     -0.348     +0.071  +0.090 +0.017 +0.081 +0.062 +0.090
+17   21   -1.939     -1.939     -0.028  -0.075 +0.014 -0.025 -0.029 -0.075
+3    31   -0.043     -0.043     +0.057  +0.043 +0.040 +0.074 +0.042 +0.074
+11   29   -0.536     -0.536     -0.057  -0.069 -0.073 -0.045 -0.067 -0.073
+1    29   -0.378     -0.378     +0.048  +0.066 -0.004 +0.058 +0.040 +0.066
+14   34   +0.492     +0.492     +0.021  +0.059 -0.061 +0.035 +0.008 -0.061
+10   29   -0.523     -0.523     -0.030  -0.027 -0.055 -0.022 -0.036 -0.055
+15   28   -0.633     -0.633     +0.031  +0.052 -0.019 +0.036 +0.026 +0.052
+2    29   -0.387     -0.387     +0.037  +0.019 +0.034 +0.051 +0.026 +0.051
+4    27   -0.765     -0.765     +0.034  +0.040 +0.008 +0.038 +0.031 +0.040
+20   30   -0.302     -0.302     +0.007  +0.021 -0.037 +0.016 +0.000 -0.037
+6    24   -1.340     -1.340     +0.015  -0.015 +0.028 +0.023 +0.009 +0.028
 ==== ==== ========== ========== ======= ====== ====== ====== ====== ======
 
-No part goes beyond 0.3 mV. The worst is seed 11, at -0.157 mV at 70 C,
-which leaves 0.143 mV of margin. From its trimmed value a part moves by
--0.164 to +0.009 mV at 70 C, by -0.026 to +0.100 mV at 0 C, by +0.006
-to +0.017 mV at 1.62 V and by -0.015 to -0.005 mV at 1.98 V. Parts
+No part goes beyond 0.3 mV. The worst is seed 8, at -0.221 mV at 70 C,
+which leaves 0.079 mV of margin. From its trimmed value a part moves by
+-0.136 to +0.042 mV at 70 C, by -0.048 to +0.074 mV at 0 C, by +0.003
+to +0.018 mV at 1.62 V and by -0.017 to -0.001 mV at 1.98 V. Parts
 trimmed above midscale move down at 70 C, where the nominal part's own
-shift and the larger trim step add. The seeds draw other parts than
-before the buffer's replicas moved into amp_output, because the order of
-the devices in the netlist sets the order of the mismatch draws.
+shift and the larger trim step add. Seed 8 has the largest untrimmed
+offset above midscale of the 20 (+1.259 mV, code 39). The seeds draw
+other parts than on the revision before every cell was extracted,
+because the order of the devices in the netlist sets the order of the
+mismatch draws.
 
 The nominal part (no mismatch) was run the same way at the fs corner
 with high passives, trimmed at 27 C and 1.62 V and read at 0 C and 70 C
@@ -148,11 +154,11 @@ chopped variant. The following table gives the result of the same run.
 Part            Code Untrimmed  Untrimmed  Trimmed 0 C    70 C   1.98 V Worst
                      (trim run) (read run)
 =============== ==== ========== ========== ======= ====== ====== ====== ======
-fs_1v62_27_high 30   -0.365     -0.365     -0.085  -0.005 -0.445 -0.130 -0.445
+fs_1v62_27_high 30   -0.364     -0.364     -0.084  -0.004 -0.443 -0.129 -0.443
 =============== ==== ========== ========== ======= ====== ====== ====== ======
 
-The nominal part fails at 70 C. Its trimmed offset of -0.085 mV moves to
--0.445 mV, 0.145 mV beyond the row, while it moves by +0.080 mV at 0 C
+The nominal part fails at 70 C. Its trimmed offset of -0.084 mV moves to
+-0.443 mV, 0.143 mV beyond the row, while it moves by +0.080 mV at 0 C
 and by -0.045 mV at 1.98 V. The trimmed row is held at 27 C alone, so
 sign-off is not affected, and the datasheet gives the drift (section
 4.3).

@@ -45,54 +45,55 @@ doc/design.rst gives the circuit, ports and sizing.
 
 The following table gives each row of the specification with its worst
 figure over the corners it is held at, from `signoff run
-signoff/preamp.toml` on this revision. amp_input (the pair, its tail and
-mirror) and trim_dac are simulated from their extracted layouts
-(capacitance only), and bias_mirror, amp_output and feedback_network from
-their schematics with estimated wire loads. Source "extracted core" marks
-that mix. signoff's own table says "schematic" for every row, because some
-cells of the channel are still schematic.
+signoff/preamp.toml` on this revision. Every cell of the channel is
+simulated from its extracted layout (capacitance only), with estimated
+wire loads only on the nets between cells, and signoff's own table says
+"met" for every row.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | at least 66 dB | 76.7 dB | ff_hot | extracted core | met |
-| Unity-gain bandwidth | at least 4 MHz | 5.49 MHz | ss_hot | extracted core | met |
-| Phase margin, unity gain, 10 pF | at least 60 deg | 64.8 deg | ff_hot | extracted core | met |
-| Phase margin, gain of 10, 10 pF | at least 60 deg | 79.0 deg | ff_cold | extracted core | met |
-| Input noise, 0.5 to 150 Hz, worst of codes 0, 32, 63 | at most 6 uVrms | 3.70 uVrms | ff_hot | extracted core | met |
-| Supply power | at most 0.4 mW | 0.317 mW | tt | extracted core | met |
-| Closed-loop gain, 50 mV rising and 20 mV falling step | 9.9 to 10.1 | 9.985 | tt | extracted core | met |
-| Settling to 1 mV on the 10 pF plate, both signs | at most 5 us | 1.76 us | ss_hot | extracted core | met |
-| Offset after trim, 20 seeds | within 0.3 mV | 0.092 mV | tt | extracted core | met |
-| Offset before trim, sigma of 20 seeds | reported | 0.54 mV | tt | extracted core | reported |
-| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.30 | tt | extracted core | met |
-| CMRR at DC (stretch) | at least 80 dB | 85.7 dB | tt | extracted core | met |
-| Model gain error against the transistors | within 10% | 0.00005% | tt | model against extracted core | met |
-| Tail headroom above Vdsat (project row) | at least 50 mV | 203 mV | ss_cold | extracted core | met |
-| Pair headroom above Vdsat (project row) | at least 80 mV | 215 mV | ff_hot | extracted core | met |
-| Gain over 20 seeds, 3 sigma (project row) | 9.9 to 10.1 | 9.951 | tt | extracted core | met |
-| Lowest buffer node, plate at 0 V (project row) | at least -300 mV | 166 mV | ff_hot | extracted core | met |
-| Noise outside amp_input, code 32 (project row) | at most 1.2 uVrms | 0.79 uVrms | ff_hot | extracted core | met |
-| vout shift while the switch is open (project row) | at most 2 mV | 0.068 mV | ff_hot | extracted core | met |
-| Model's untrimmed mean less the nominal channel's (project row) | within 0.02 mV | 0.0025 mV | ss_hot | model against extracted core | met |
+| Open-loop DC gain | at least 66 dB | 76.8 dB | ff_hot | extracted | met |
+| Unity-gain bandwidth | at least 4 MHz | 5.44 MHz | ss_hot | extracted | met |
+| Phase margin, unity gain, 10 pF | at least 60 deg | 67.1 deg | ff_hot | extracted | met |
+| Phase margin, gain of 10, 10 pF | at least 60 deg | 79.5 deg | ss_cold | extracted | met |
+| Input noise, 0.5 to 150 Hz, worst of codes 0, 32, 63 | at most 6 uVrms | 3.70 uVrms | ff_hot | extracted | met |
+| Supply power | at most 0.4 mW | 0.317 mW | tt | extracted | met |
+| Closed-loop gain, 50 mV rising and 20 mV falling step | 9.9 to 10.1 | 9.985 | tt | extracted | met |
+| Settling to 1 mV on the 10 pF plate, both signs | at most 5 us | 1.77 us | ss_hot | extracted | met |
+| Offset after trim, 20 seeds | within 0.3 mV | 0.093 mV | tt | extracted | met |
+| Offset before trim, sigma of 20 seeds | reported | 0.76 mV | tt | extracted | reported |
+| Untrimmed offset over half-range, 3 sigma | within 0.75 | 0.43 | tt | extracted | met |
+| CMRR at DC (stretch) | at least 80 dB | 85.7 dB | tt | extracted | met |
+| Model gain error against the transistors | within 10% | 0.0031% | tt | model against extracted | met |
+| Tail headroom above Vdsat (project row) | at least 50 mV | 203 mV | ss_cold | extracted | met |
+| Pair headroom above Vdsat (project row) | at least 80 mV | 215 mV | ff_hot | extracted | met |
+| Gain over 20 seeds, 3 sigma (project row) | 9.9 to 10.1 | 9.954 | tt | extracted | met |
+| Lowest buffer node, plate at 0 V (project row) | at least -300 mV | 249 mV | ff_hot | extracted | met |
+| Noise outside amp_input, code 32 (project row) | at most 1.2 uVrms | 0.79 uVrms | ff_hot | extracted | met |
+| vout shift while the switch is open (project row) | at most 2 mV | 0.068 mV | ff_hot | extracted | met |
+| Model's untrimmed mean less the nominal channel's (project row) | within 0.02 mV | 0.0025 mV | ss_hot | model against extracted | met |
 
 The model is built from block runs (amp_input, amp_output, trim_dac and
 the network, each alone at the channel's operating point). Its gain
-error agrees with the transistors within 0.0003% at every sign-off
+error agrees with the transistors within 0.0031% at every sign-off
 corner, and its untrimmed mean offset with the nominal channel's within
 0.0025 mV. It also splits the common-mode current that sets the CMRR
 (datasheet section 4.3). The
-planted faults miller_cc (phase margin 28.4 deg at ff_cold) and
+planted faults miller_cc (phase margin 29.8 deg at ff_cold) and
 m6_min_length (DC gain 60.8 dB at ff_hot) are caught in the same run.
 
-The drawn cells are signed off on their own by `signoff run
+The five drawn cells are signed off on their own by `signoff run
 signoff/core.toml`: zero DRC errors in the kit's KLayout deck and Magic's
-full rules, an LVS match, and one row on each cell's extracted netlist at
-tt, ss_cold and ff_hot.
+full rules, an LVS match, and one row on each cell's extracted netlist,
+at tt, ss_cold and ff_hot or over 20 seeds at tt.
 
 | Cell | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|---|
+| bias_mirror | Tail and DAC unit current against iref | at most 10% | 5.9% | ss_cold | met |
 | amp_input | First-stage transconductance | at least 110 uS | 147 uS | ff_hot | met |
+| amp_output | Buffer source less sink, sigma of 20 seeds | at most 0.3% | 0.124% | tt | met |
 | trim_dac | DNL over 20 seeds | at most 1 LSB | 0.48 LSB | tt | met |
+| feedback_network | Ratio, 3 sigma of 20 seeds | 9.95 to 10.1 | 9.974 | tt | met |
 
 The channel also holds every row at the nine crossing corners that CI
 leaves out (doc/crossings.rst, from `make crossings`), except the
@@ -122,7 +123,7 @@ make sim BENCH=openloop CORNER=ss_cold
 make test
 ```
 
-`make` netlists the leaf schematics into build/netlist and draws the two
+`make` netlists the leaf schematics into build/netlist and draws the five
 layouts into build/layout. `make sim` runs one bench at one corner with
 `signoff sim`, and `make typical` runs every bench at tt. `make test` runs
 the unit tests and `signoff run` on every configuration in signoff/, then
@@ -134,7 +135,10 @@ trim-yield` trims 10,000 parts drawn from the model, `make
 mismatch-200` runs the trim bench over 200 seeds, and `make trim-drift`
 reads the 20 trimmed seeds at 0 and 70 C and at 1.62 and 1.98 V. `make
 output-range` sweeps the closed-loop channel for its linear output range
-at the five sign-off corners and the nine crossing corners. `make plots`
+at the five sign-off corners and the nine crossing corners. `make
+plate-check` reruns the loop benches at the sign-off corners without the
+metal 3 to metal 4 overlap that Magic adds under Cc's plates (doc/design.rst
+section 6). `make plots`
 runs the benches behind the datasheet's plots and rewrites them in doc/,
 with the layout pictures. `make pair-op` and `make op-point` print the operating
 points quoted in doc/design.rst.
@@ -150,10 +154,10 @@ rewrites both after an edit to a script.
 |---|---|
 | cells/ | leaf schematics and symbols, drawn in xschem except trim_dac and feedback_network, which their scripts type out |
 | spice/ | preamp_amp and preamp_channel, hand-written SPICE with wire loads |
-| layout/ | Magic scripts of amp_input and trim_dac, and the picture script |
+| layout/ | Magic scripts of the five cells, and the picture script |
 | benches/ | ngspice decks, their measurement includes, the noise split, and the trim, model and drift command benches |
 | preamp/ | the production trim procedure, the channel model, the long-record readers and the ngspice pipe |
-| checks/ | operating-point decks and the output-range sweep, with its configuration, outside sign-off |
+| checks/ | operating-point decks, the output-range sweep and the plate check, with their configurations, outside sign-off |
 | records/ | configuration and bench of the trim drift record, run outside CI |
 | signoff/ | sign-off configurations of the channel and the drawn core, locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
