@@ -376,7 +376,7 @@ the model's mean missed the channel by 0.44 mV at fs, 1.62 V, 70 C
 
 The plots are written by `make plots` (plots/plots.py), which runs the
 benches that it plots, except Figure 6, which `make output-range`
-writes. Every curve is from the extracted core at tt, 1.8 V and 27 C
+writes. Every curve is from the extracted cells at tt, 1.8 V and 27 C
 unless its legend names another corner.
 
 .. figure:: openloop.png
@@ -754,7 +754,7 @@ sign-off sees a designer's slip. Each is caught in its run.
 =============== ================================== ===================== ============
 Fault           Slip                               Caught by             Run
 =============== ================================== ===================== ============
-miller_cc       Cc returned to out1 as a plain     phase margin, 28.4    A
+miller_cc       Cc returned to out1 as a plain     phase margin, 29.8    A
                 Miller capacitor                   deg at ff_cold
 m6_min_length   M6 at the kit's minimum length,    DC gain, 60.8 dB at   A
                 0.15 um                            ff_hot
