@@ -38,7 +38,7 @@ plots: netlist layout
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) plots/plots.py -j $(JOBS)
 
 # each script draws its cell and writes CELL.gds in the folder it runs in
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && $(MAGIC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }

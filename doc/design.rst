@@ -361,7 +361,9 @@ Mirror         plain          degenerated lvt  flicker against the mirror double
 
 Every cell is drawn by a Magic script in layout/, which places the kit's
 own device generators in the matched patterns and wires them with
-explicit paths. `make layout` writes their GDS into build/layout, and
+explicit paths. The scripts share their painting, via, track and tap
+procedures from layout/paint.tcl, except trim_dac's, which keeps its
+own. `make layout` writes their GDS into build/layout, and
 `make pictures` draws doc/CELL.png from it. The following table gives the
 five cells from `signoff run signoff/core.toml` on this revision.
 

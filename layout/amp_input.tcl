@@ -2,10 +2,9 @@
 # amp_input.tcl  input pair, tail source and mirror load
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
+
 # kit devices
-proc gen {type args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
-}
 load amp_input
 set pair_lo  [gen pfet_01v8_lvt w 10 l 4 topc 1 botc 0]
 set pair_hi  [gen pfet_01v8_lvt w 10 l 4 topc 0 botc 1]
@@ -83,68 +82,6 @@ array set msource {A sa B sb}
 # resistors top to bottom, with the nets at their left and right ends
 set res_order {D RA0 RB0 RB1 RA1 D}
 array set res_ends {D {vss vss} RA0 {sa1 sa} RB0 {sb1 sb} RB1 {sb1 vss} RA1 {sa1 vss}}
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                               [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %.3f $v}]
-    paint $layer
-}
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc via1 {x y} {
-    square m1 $x $y 0.16
-    square m2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-proc via2 {x y} {
-    square m2 $x $y 0.2
-    square m3 $x $y 0.2
-    square via2 $x $y 0.14
-}
-proc place {cell name x y {orient 0}} {
-    global shift
-    set y [expr {$y - $shift($cell)}]
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    getcell $cell $orient child 0 0
-    identify $name
-}
-
-# tracks: named m2 lines, drawn once every contact on them is known
-proc track {name y} {
-    global track_y
-    set track_y($name) $y
-}
-proc contact {name x} {
-    global track_y span
-    via1 $x $track_y($name)
-    lappend span($name) $x
-}
-# m1 from a device edge to a track, with its via
-proc drop {name x y} {
-    global track_y
-    rect m1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $track_y($name)
-    contact $name $x
-}
-
-# tap ring: diffusion, contacts kept off the corners, li and m1
-proc ring {tap box} {
-    lassign $box x1 y1 x2 y2
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        foreach {layer w e} [list ${tap}subdiff 0.205 0.205 ${tap}subdiffcont 0.085 -0.3 \
-                                 locali 0.085 0.085 viali 0.085 -0.3 m1 0.145 0.145] {
-            if {$b == $d} {
-                rect $layer [expr {$a - $e}] [expr {$b - $w}] [expr {$c + $e}] [expr {$d + $w}]
-            } else {
-                rect $layer [expr {$a - $w}] [expr {$b - $e}] [expr {$c + $w}] [expr {$d + $e}]
-            }
-        }
-    }
-}
 
 # ----------------------------------------------------------------------
 # Input pair
@@ -339,10 +276,6 @@ foreach name [array names span] {
 # Labels
 # ----------------------------------------------------------------------
 
-proc pin {name layer x y} {
-    square $layer $x $y 0.1
-    label $name c $layer
-}
 # ports in the schematic's order, then the probed nets
 set pins [list \
     vdd    [list m1 [lindex $tail_ring 2] $y_tail] \

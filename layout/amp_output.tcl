@@ -6,10 +6,9 @@
 set m6_length  1
 set plate_net  x
 
+source [file join [file dirname [info script]] paint.tcl]
+
 # kit devices
-proc gen {type args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
-}
 load amp_output
 set source  [gen pfet_01v8 w 80 l 2 nf 8 topc 1 botc 0]
 set buffer  [gen pfet_01v8 w 20 l 0.5 topc 0 botc 1]
@@ -101,36 +100,6 @@ set stage_order {D U U U U U U U U D}
 # Drawing
 # ----------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                               [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %.3f $v}]
-    paint $layer
-}
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc via1 {x y} {
-    square m1 $x $y 0.16
-    square m2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-proc via2 {x y} {
-    square m2 $x $y 0.2
-    square m3 $x $y 0.2
-    square via2 $x $y 0.14
-}
-proc via3 {x y} {
-    square m3 $x $y 0.2
-    square m4 $x $y 0.2
-    square via3 $x $y 0.16
-}
-proc place {cell name x y {orient 0}} {
-    global shift
-    set y [expr {$y - $shift($cell)}]
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    getcell $cell $orient child 0 0
-    identify $name
-}
 # upright and level wires about a centre line
 proc vwire {layer x y1 y2 {half 0.2}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -145,50 +114,16 @@ proc riser {x y1 y2} {
     vwire m3 $x $y1 $y2
 }
 
-# tracks: named m2 lines, drawn once every contact on them is known
-proc track {name y} {
-    global track_y
-    set track_y($name) $y
-}
-proc contact {name x} {
-    global track_y span
-    via1 $x $track_y($name)
-    lappend span($name) $x
-}
 proc reach {name x} {
     global span
     lappend span($name) $x
 }
-# m1 from a device edge to a track, with its via
-proc drop {name x y {half 0.16}} {
-    global track_y
-    rect m1 [expr {$x - $half}] $y [expr {$x + $half}] $track_y($name)
-    contact $name $x
-}
 
-# tap line and ring: diffusion, contacts kept off the ends, li and m1
-proc tapline {tap x1 y1 x2 y2} {
-    foreach {layer w e} [list ${tap}subdiff 0.205 0.205 ${tap}subdiffcont 0.085 -0.3 \
-                             locali 0.085 0.085 viali 0.085 -0.3 m1 0.145 0.145] {
-        if {$y1 == $y2} {
-            rect $layer [expr {$x1 - $e}] [expr {$y1 - $w}] [expr {$x2 + $e}] [expr {$y2 + $w}]
-        } else {
-            rect $layer [expr {$x1 - $w}] [expr {$y1 - $e}] [expr {$x2 + $w}] [expr {$y2 + $e}]
-        }
-    }
-}
 # tap stripe without metal, under the wiring of a row
 proc stripe {tap x1 y1 x2 y2} {
     foreach {layer w e} [list ${tap}subdiff 0.205 0.205 ${tap}subdiffcont 0.085 -0.3 locali 0.085 0.085] {
         rect $layer [expr {$x1 - $w}] [expr {$y1 - $e}] [expr {$x2 + $w}] [expr {$y2 + $e}]
     }
-}
-proc ring {tap box} {
-    lassign $box x1 y1 x2 y2
-    tapline $tap $x1 $y1 $x2 $y1
-    tapline $tap $x1 $y2 $x2 $y2
-    tapline $tap $x1 $y1 $x1 $y2
-    tapline $tap $x2 $y1 $x2 $y2
 }
 proc grow {box d} {
     lmap v $box s {-1 -1 1 1} {expr {$v + $s*$d}}
@@ -515,10 +450,6 @@ foreach name [array names span] {
 # Labels
 # ----------------------------------------------------------------------
 
-proc pin {name layer x y} {
-    square $layer $x $y 0.1
-    label $name c $layer
-}
 # ports in the schematic's order, then the probed nets
 set pins [list \
     vdd  [list m1 [lindex $load_ring 2] $y_load] \

@@ -2,9 +2,11 @@
 # feedback_network.tcl  gain-of-10 resistor divider
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [info script]] paint.tcl]
+
 # kit device
 load feedback_network
-set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 174 guard 0]
+set unit [gen res_high_po_2p85 l 174]
 units microns
 drc off
 
@@ -35,39 +37,6 @@ array set ends {
     D  {vss vss}    R0 {sense r1}  R1 {r2 r1}  R2 {r2 r3}  R3 {r4 r3}
     R4 {r4 r5}      R5 {r6 r5}     R6 {r6 r7}  R7 {r8 r7}  R8 {r8 fb}
     R9 {ref fb}
-}
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                               [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %.3f $v}]
-    paint $layer
-}
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc via1 {x y} {
-    square m1 $x $y 0.16
-    square m2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-# tap ring: diffusion, contacts kept off the corners, li and m1
-proc ring {tap box} {
-    lassign $box x1 y1 x2 y2
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        foreach {layer w e} [list ${tap}subdiff 0.205 0.205 ${tap}subdiffcont 0.085 -0.3 \
-                                 locali 0.085 0.085 viali 0.085 -0.3 m1 0.145 0.145] {
-            if {$b == $d} {
-                rect $layer [expr {$a - $e}] [expr {$b - $w}] [expr {$c + $e}] [expr {$d + $w}]
-            } else {
-                rect $layer [expr {$a - $w}] [expr {$b - $e}] [expr {$c + $w}] [expr {$d + $e}]
-            }
-        }
-    }
 }
 
 # ----------------------------------------------------------------------
@@ -120,10 +89,6 @@ ring p $ring
 # Labels
 # ----------------------------------------------------------------------
 
-proc pin {name layer x y} {
-    square $layer $x $y 0.1
-    label $name c $layer
-}
 proc middle {ends} {
     set xs [lmap end $ends {lindex $end 0}]
     return [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2}] [lindex $ends 0 1]]

@@ -154,7 +154,7 @@ rewrites both after an edit to a script.
 |---|---|
 | cells/ | leaf schematics and symbols, drawn in xschem except trim_dac and feedback_network, which their scripts type out |
 | spice/ | preamp_amp and preamp_channel, hand-written SPICE with wire loads |
-| layout/ | Magic scripts of the five cells, and the picture script |
+| layout/ | Magic scripts of the five cells, their shared painting procedures and the picture script |
 | benches/ | ngspice decks, their measurement includes, the noise split, and the trim, model and drift command benches |
 | preamp/ | the production trim procedure, the channel model, the long-record readers and the ngspice pipe |
 | checks/ | operating-point decks, the output-range sweep and the plate check, with their configurations, outside sign-off |
