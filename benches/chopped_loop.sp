@@ -13,8 +13,7 @@ rref   vrefs ref   10
 iref   vdd   iref  5u
 riref  vdd   iref  10meg
 ciref  vdd   iref  1p
-vin    vins  0     {vref}
-rin    vins  vin   10k
+vin    vin   0     {vref}
 
 * trim at midscale (code 32)
 vt5    trim5 0     {vdd}

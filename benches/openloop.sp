@@ -14,9 +14,8 @@ iref   vdd   iref  {ibias}
 riref  vdd   iref  10meg
 ciref  vdd   iref  1p
 
-* input through the source impedance
-vin    vins  0     {vref} ac 1
-rin    vins  vin   10k
+* input straight from the source, so the UGB is the amplifier's own
+vin    vin   0     {vref} ac 1
 
 * trim at midscale (code 32)
 vt5    trim5 0     {vdd}

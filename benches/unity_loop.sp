@@ -2,37 +2,11 @@
 
 .include ../spice/preamp_amp.spice
 
-* supplies and board
-vdd    vdd   0     {vdd}
-vss    vss   0     0
-vref   vrefs 0     {vref}
-rref   vrefs ref   10
-iref   vdd   iref  5u
-riref  vdd   iref  10meg
-ciref  vdd   iref  1p
-vin    vins  0     {vref}
-rin    vins  vin   10k
+* The margin belongs to the amplifier, so vin sits on the reference
+* source itself. A source resistance filters the pair's gate capacitance
+* and hides a peak of the loop gain above the crossover.
+vin    vin   0     {vref}
 
-* trim at midscale (code 32)
-vt5    trim5 0     {vdd}
-vt4    trim4 0     0
-vt3    trim3 0     0
-vt2    trim2 0     0
-vt1    trim1 0     0
-vt0    trim0 0     0
-
-xbias    vdd vss iref vbp vbt  bias_mirror
-xamp     vdd vss vbp vbt vin inj ret trim0 trim1 trim2 trim3 trim4 trim5
-+        preamp_amp
-
-* the output always drives the feedback network and the 10 pF
-xnetwork ret fb ref vss  feedback_network
-cload    ret   0     10p
-
-* loop opened at the output, vout to inn
-vprobe ret   inj   dc 0 ac {1-ai}
-iprobe 0     inj   dc 0 ac {ai}
-
-.include loop_margin.inc
+.include follower.inc
 
 .end
