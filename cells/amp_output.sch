@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {buffer source, 23 uA, wide and short so that RS takes 0.22 V} 430 -692 0 0 0.2 0.2 {}
-T {common-gate buffer, wide for gm_cb} 430 -552 0 0 0.2 0.2 {}
+T {buffer source, 37 uA, 80/4 fingers: long for flicker, narrow for the drain area on x} 430 -692 0 0 0.2 0.2 {}
+T {common-gate buffer, short for gm_cb = 3.5 gm1 with little gate capacitance on x} 430 -552 0 0 0.2 0.2 {}
 T {buffer sink, upper half, 48 wide for VDS margin over RK} 430 -412 0 0 0.2 0.2 {}
 T {buffer sink, lower half, as MN7} 430 -292 0 0 0.2 0.2 {}
-T {90 uA, L4 for output gain} 930 -692 0 0 0.2 0.2 {}
+T {61 uA, L4 for output gain; a lower gm6 damps the buffer's inner loop} 930 -692 0 0 0.2 0.2 {}
 T {VGS6 sets out1 near load_a} 930 -482 0 0 0.2 0.2 {}
 T {4.4 pF, UGB = gm1/(2 pi Cc)} 715 -590 0 0 0.2 0.2 {}
-T {source degeneration, 2 x 19.0 kohm in parallel, gm R near 4} 1480 -760 0 0 0.2 0.2 {}
-T {sink degeneration, 2 x 17.2 kohm in parallel, 0.2 V} 1480 -340 0 0 0.2 0.2 {}
+T {source degeneration, 2 x 8.3 kohm in parallel, 0.15 V, gm R near 2.7} 1480 -760 0 0 0.2 0.2 {}
+T {sink degeneration, 2 x 16.2 kohm in parallel, 0.3 V against the sink's noise} 1480 -340 0 0 0.2 0.2 {}
 T {replica of the source MS, full current, same degeneration} 2030 -692 0 0 0.2 0.2 {}
 T {replica of the buffer MB, sets VSD of MP6} 2030 -552 0 0 0.2 0.2 {}
 T {vbn diode, upper half, as MK} 2030 -412 0 0 0.2 0.2 {}
@@ -70,9 +70,9 @@ N 2000 -440 2100 -440 {}
 N 2000 -320 2100 -320 {}
 C {devices/title.sym} 300 -120 0 0 {name=l0 author="autumn-preamp"}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -720 0 0 {name=MS[4:0]
-L=2
-W=640
-nf=8
+L=4
+W=480
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -580 0 0 {name=MB[4:0]
-L=0.5
+L=0.35
 W=20
 nf=1
 mult=1
@@ -125,7 +125,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M7[17:0]
+C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M7[11:0]
 L=4
 W=20
 nf=1
@@ -141,7 +141,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 -510 0 0 {name=M6[7:0]
 L=1
-W=7
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,28 +173,28 @@ C {devices/lab_pin.sym} 1020 -510 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l11 sig_type=std_logic lab=sx}
 C {devices/lab_pin.sym} 420 -290 0 1 {name=l12 sig_type=std_logic lab=kx}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1320 -740 0 0 {name=RS0
-L=166
+L=71
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 -770 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 -710 0 1 {name=l14 sig_type=std_logic lab=sx}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1320 -320 0 0 {name=RK0
-L=150
+L=140
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l15 sig_type=std_logic lab=kx}
 C {devices/lab_pin.sym} 1320 -290 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1400 -740 0 0 {name=RS1
-L=166
+L=71
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1400 -770 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1400 -710 0 1 {name=l18 sig_type=std_logic lab=sx}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1400 -320 0 0 {name=RK1
-L=150
+L=140
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -205,9 +205,9 @@ C {devices/lab_pin.sym} 1380 -740 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 -320 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -320 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -720 0 0 {name=MP6[4:0]
-L=2
-W=640
-nf=8
+L=4
+W=480
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,7 +219,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -580 0 0 {name=MP7[4:0]
-L=0.5
+L=0.35
 W=20
 nf=1
 mult=1
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 2100 -580 0 1 {name=l34 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 2100 -440 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2100 -320 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2400 -740 0 0 {name=RP0
-L=166
+L=71
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 2400 -770 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2400 -710 0 1 {name=l38 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} 2380 -740 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2480 -740 0 0 {name=RP1
-L=166
+L=71
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 2480 -770 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 -710 0 1 {name=l41 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} 2460 -740 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2400 -320 0 0 {name=RN0
-L=150
+L=140
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -297,7 +297,7 @@ C {devices/lab_pin.sym} 2400 -350 0 1 {name=l43 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 2400 -290 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2380 -320 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2480 -320 0 0 {name=RN1
-L=150
+L=140
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}

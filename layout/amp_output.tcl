@@ -10,13 +10,13 @@ source [file join [file dirname [info script]] paint.tcl]
 
 # kit devices
 load amp_output
-set source  [gen pfet_01v8 w 80 l 2 nf 8 topc 1 botc 0]
-set buffer  [gen pfet_01v8 w 20 l 0.5 topc 0 botc 1]
+set source  [gen pfet_01v8 w 80 l 4 nf 6 topc 1 botc 0]
+set buffer  [gen pfet_01v8 w 20 l 0.35 topc 0 botc 1]
 set sink    [gen nfet_01v8 w 48 l 10 topc 0 botc 1]
 set load    [gen pfet_01v8 w 20 l 4 topc 1 botc 0]
-set stage   [gen nfet_01v8 w 7 l $m6_length topc 0 botc 1]
-set rsource [gen res_high_po_2p85 l 166]
-set rsink   [gen res_high_po_2p85 l 150]
+set stage   [gen nfet_01v8 w 4.7 l $m6_length topc 0 botc 1]
+set rsource [gen res_high_po_2p85 l 71]
+set rsink   [gen res_high_po_2p85 l 140]
 set cap     [gen cap_mim_m3_1 w 47 l 47]
 units microns
 drc off
@@ -30,15 +30,15 @@ set tg    0.7                                   ;# diffusion edge to first track
 set rp    3.5                                   ;# resistor pitch
 
 # generated devices: diffusion half-height, gate contact centre, S/D column
-lassign {40.0 40.32  2.29}  sh sg ssd           ;# buffer source finger, columns at k*ssd
-lassign {10.0 -10.32 0.395} bh bg bsd           ;# buffer unit
+lassign {40.0 40.32  4.29}  sh sg ssd           ;# buffer source finger, columns at k*ssd
+lassign {10.0 -10.32 0.32}  bh bg bsd           ;# buffer unit
 lassign {24.0 -24.275 5.145} kh kg ksd          ;# sink unit
 lassign {10.0 10.32  2.145} lh lg lsd           ;# M7 unit
-lassign {3.5  -3.775} mh mg                     ;# M6 unit
+lassign {2.35 -2.625} mh mg                     ;# M6 unit
 set msd   [expr {$m6_length/2.0 + 0.145}]       ;# M6 S/D column
 set sdw   0.115                                 ;# half width of an S/D strip
-set rpad_source 84.0                            ;# resistor contact from its middle
-set rpad_sink   76.0
+set rpad_source 36.5                            ;# resistor contact from its middle
+set rpad_sink   71.0
 
 # A device with a gate contact at one end only is centred on its outline,
 # so its diffusion sits off the origin by these amounts. Places below are
@@ -46,7 +46,9 @@ set rpad_sink   76.0
 array set shift [list $source -0.18 $buffer 0.18 $sink 0.155 $load -0.18 \
                      $stage 0.155 $rsource 0 $rsink 0 $cap 0]
 
-set sp      20.0                                ;# buffer source unit pitch
+set nf      6                                   ;# fingers of a buffer source unit
+set half    [expr {$nf/2*$ssd}]                 ;# its outer columns from its centre
+set sp      27.5                                ;# buffer source unit pitch
 set kp      11.0                                ;# sink unit pitch in a pair
 set kt      12.5                                ;# sink pair pitch less kp, room for a tap
 set bp      2.0                                 ;# buffer unit pitch
@@ -59,20 +61,21 @@ set y_sink    -119.1                            ;# sink row
 set y_buffer  -58.0                             ;# MB and MP7
 set y_load    -23.5                             ;# M7 row
 set y_stage   [expr {$y_sink + $kh + $tg - $mg}] ;# M6 row, gates on the out1 track
-set x_res     150.0                             ;# resistor ends at the risers
-set x_mp7     162.0                             ;# first MP7 unit
-set x_mb      175.0                             ;# first MB unit
-set x_link    252.0                             ;# via stack up to Cc's top plate
-set x_vbp     237.0                             ;# vbp riser to M7
-set x_cap     279.5
+set x_res     [expr {7.5*$sp}]                  ;# resistor ends at the risers
+set x_mp7     [expr {$x_res + 12.0}]            ;# first MP7 unit
+set x_mb      [expr {$x_res + 25.0}]            ;# first MB unit
+set x_right   [expr {11*$sp + $half + 1.84}]    ;# source ring's right side
+set x_link    [expr {$x_right + 21.0}]          ;# via stack up to Cc's top plate
+set x_vbp     [expr {$x_right + 6.0}]           ;# vbp riser to M7
+set x_cap     [expr {$x_right + 48.5}]
 set y_cap     -60.3
-set x_load    262.5                             ;# first M7 unit
-set x_stage   264.5                             ;# first M6 unit
+set x_load    [expr {$x_right + 31.5}]          ;# first M7 unit
+set x_stage   [expr {$x_right + 33.5}]          ;# first M6 unit
 
-set source_ring [list -11.0 -44.3 231.0 41.8]
+set source_ring [list [expr {-$half - 1.84}] -44.3 $x_right 41.8]
 set load_ring   [list [expr {$x_load - 3.6}] [expr {$y_load - $lh - 2.7}] \
-                      [expr {$x_load + 19*$lp + 3.6}] [expr {$y_load + $lh + 2.0}]]
-set sub_ring    [list -24.0 [expr {$y_sink - $kh - 1.6}] 364.5 43.5]
+                      [expr {$x_load + 13*$lp + 3.6}] [expr {$y_load + $lh + 2.0}]]
+set sub_ring    [list -24.0 [expr {$y_sink - $kh - 1.6}] [expr {[lindex $load_ring 2] + 3.4}] 43.5]
 
 # ----------------------------------------------------------------------
 # Device order
@@ -93,7 +96,7 @@ set rsource_order {D RS0 RP0 RP1 RS1 D}
 set rsink_order {D RK0 RN0 RN1 RK1 D}
 
 # M7 and M6 units, a dummy at each end
-set load_order  {D U U U U U U U U U U U U U U U U U U D}
+set load_order  {D U U U U U U U U U U U U D}
 set stage_order {D U U U U U U U U D}
 
 # ----------------------------------------------------------------------
@@ -144,19 +147,19 @@ foreach unit $source_order {
     set x [expr {$i*$sp}]
     place $source MS${unit}_$i $x $y_source
     if {$unit eq "D"} {
-        rect m1 [expr {$x - 4*$ssd - $sdw}] $edge [expr {$x + 4*$ssd + $sdw}] [expr {$y_source + $sg + $sdw}]
+        rect m1 [expr {$x - $half - $sdw}] $edge [expr {$x + $half + $sdw}] [expr {$y_source + $sg + $sdw}]
         set side [lindex $source_ring [expr {$i == 0 ? 0 : 2}]]
         hwire m1 $y_source $x $side 1.0
     } else {
         lassign $source_nets($unit) drain src
-        for {set k 0} {$k <= 8} {incr k} {
-            drop s.[expr {$k % 2 ? $drain : $src}] [expr {$x + ($k - 4)*$ssd}] $edge
+        for {set k 0} {$k <= $nf} {incr k} {
+            drop s.[expr {$k % 2 ? $drain : $src}] [expr {$x + ($k - $nf/2)*$ssd}] $edge
         }
     }
     incr i
 }
 set y_vbp [expr {$y_source + $sg}]
-hwire m1 $y_vbp [expr {$sp - 4*$ssd - $sdw}] [expr {10*$sp + 4*$ssd + $sdw}] $sdw
+hwire m1 $y_vbp [expr {$sp - $half - $sdw}] [expr {10*$sp + $half + $sdw}] $sdw
 
 # Every finger must lie within 15 um of an n-tap, so a stripe runs up
 # each gap between units.
@@ -205,7 +208,7 @@ via1 $x_left $y_mid
 via2 $x_left $y_mid
 set corner [list [lindex $source_ring 0] [lindex $source_ring 1]]
 vwire m3 $x_left $y_mid [lindex $corner 1]
-hwire m3 [lindex $corner 1] [expr {$x_left - 0.2}] [lindex $corner 0]
+hwire m3 [lindex $corner 1] [expr {$x_left + 0.2}] [lindex $corner 0]
 via2 {*}$corner
 via1 {*}$corner
 
@@ -373,7 +376,7 @@ foreach unit $load_order {
 contact l.vdd [lindex $load_ring 0]
 contact l.vdd [lindex $load_ring 2]
 set y_lbar [expr {$y_load + $lg}]
-hwire m1 $y_lbar [expr {$x_load + $lp - $lsd}] [expr {$x_load + 18*$lp + $lsd}] $sdw
+hwire m1 $y_lbar [expr {$x_load + $lp - $lsd}] [expr {$x_load + 12*$lp + $lsd}] $sdw
 ring n $load_ring
 rect nwell {*}[grow $load_ring 0.7]
 
@@ -426,7 +429,7 @@ foreach {name plate x1 x2} [list l.vout $cap_top    [expr {$x_load + $lp}]  [exp
 hwire m1 $y_load [lindex $source_ring 2] [lindex $load_ring 0] 0.5
 
 # vbp from the source row's bar over the last dummy and down to M7's bar
-set x_bar [expr {10*$sp + 4*$ssd - 1.0}]
+set x_bar [expr {10*$sp + $half - 1.0}]
 via1 $x_bar $y_vbp
 hwire m2 $y_vbp [expr {$x_bar - 0.2}] [expr {$x_vbp + 0.2}]
 riser $x_vbp $y_vbp $y_lbar
