@@ -22,7 +22,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 MAGIC    := magic -dnull -noconsole \
             -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range cmrr-bias plate-check pair-op op-point clean
+.PHONY: all netlist layout pictures plots schematics check-schematics test typical sim crossings trim-yield mismatch-200 trim-drift output-range cmrr-bias plate-check margin-crossings pair-op op-point clean
 
 all: netlist layout
 
@@ -124,6 +124,15 @@ crossings: netlist layout
 	signoff sim crossings/crossings.toml openloop unity_loop channel_loop noise channel model \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
+
+# the unity-gain loops and the UGB at tt and ss over supply and temperature
+MARGINS := tt_1v62_cold,tt_1v62_hot,tt_1v98_cold,tt_1v98_hot,ss_1v98_cold_high,ss_1v98_hot_high
+margin-crossings: netlist layout
+	signoff sim crossings/crossings.toml openloop unity_loop unity_source --corner $(MARGINS) \
+	  -j $(JOBS) --out build/margin-crossings/static > build/margin-crossings.log 2>&1 || { tail -5 build/margin-crossings.log; exit 1; }
+	signoff sim checks/chopped_checks.toml chopped_loop --corner $(MARGINS) \
+	  -j $(JOBS) --out build/margin-crossings/chopped >> build/margin-crossings.log 2>&1 || { tail -5 build/margin-crossings.log; exit 1; }
+	cat build/margin-crossings/static/spec/table.md build/margin-crossings/chopped/spec/table.md
 
 # the model's parameters at tt, and 10,000 modelled parts trimmed
 trim-yield: netlist layout
