@@ -4,7 +4,7 @@
 
 * The electrode is AC-coupled through ccouple and biased to ref through
 * rbias, the largest bias resistance that the datasheet allows. The
-* channel draws up to 32 pA at code 32 (fs, 1.62 V, 70 C), 2 C f times its
+* channel draws up to 41 pA at code 32 (fs, 1.62 V, 70 C), 2 C f times its
 * untrimmed offset and the switches' junction leakage, and the offset
 * that makes across rbias must stay within 50 uV.
 .param rbias   = 1meg

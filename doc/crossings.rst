@@ -43,7 +43,7 @@ VGS6 are largest.
 The following table gives the figures of one run on this revision,
 `signoff sim crossings/crossings.toml openloop unity_loop channel_loop
 noise channel model --corner` with the nine crossing corners (the command
-of `make crossings`, run with -j 4). Every cell is simulated from its
+of `make crossings`, run with -j 8). Every cell is simulated from its
 extracted layout (capacitance only), with the estimated wire loads
 between cells.
 
@@ -51,15 +51,15 @@ between cells.
 Corner             A0    UGB   PM 1  PM 10 Noise Rest  Pair  Tail  CMRR
                    (dB)  (MHz) (deg) (deg) (uV)  (uV)  (mV)  (mV)  (dB)
 ================== ===== ===== ===== ===== ===== ===== ===== ===== =====
-ff_1v62_hot_low    76.6  5.73  67.6  80.2  3.71  0.79  216   463   57.1
-ss_1v62_cold_low   81.2  7.07  70.3  79.9  3.03  0.65  461   203   85.9
-ff_1v98_cold_high  81.8  5.70  78.9  79.2  2.69  0.57  311   720   75.0
-fs_1v62_hot_high   70.5  4.52  78.2  80.4  3.28  0.90  93    519   43.1
-fs_1v98_hot_low    69.5  5.39  66.6  80.3  3.84  0.86  109   876   42.4
-fs_1v98_cold_low   77.8  6.25  66.7  79.5  3.28  0.71  217   776   58.3
-sf_1v62_hot_high   82.0  5.61  81.0  80.0  2.93  0.61  438   251   79.9
-sf_1v98_hot_low    80.5  6.44  69.0  80.0  3.45  0.73  453   608   81.4
-sf_1v98_cold_low   81.6  7.35  70.6  79.7  2.97  0.63  561   508   89.6
+ff_1v62_hot_low    73.6  5.81  75.4  78.4  3.77  1.03  213   464   56.4
+ss_1v62_cold_low   78.7  7.27  81.8  78.3  3.08  0.83  457   203   83.1
+ff_1v98_cold_high  79.6  5.60  88.6  77.6  2.73  0.72  310   720   77.0
+fs_1v62_hot_high   68.0  4.34  83.5  78.8  3.34  1.08  93    519   44.4
+fs_1v98_hot_low    66.8  5.52  75.2  78.8  3.91  1.12  105   876   41.0
+fs_1v98_cold_low   75.3  6.61  79.7  78.2  3.33  0.91  213   776   56.9
+sf_1v62_hot_high   78.9  5.22  84.5  77.8  2.97  0.78  437   251   81.1
+sf_1v98_hot_low    76.9  6.41  75.1  77.8  3.50  0.94  451   608   80.3
+sf_1v98_cold_low   79.1  7.55  82.1  78.0  3.01  0.80  558   508   87.9
 ================== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 PM 1 is the unity-gain margin, PM 10 the margin of the gain-of-10 loop,
@@ -68,18 +68,21 @@ source outside amp_input at code 32, and Pair and Tail the pair_headroom
 and tail_headroom figures.
 
 Every row held at every CI corner also holds at every crossing corner.
-The tightest are the DC gain (69.5 dB against 66 dB), the UGB (4.52 MHz
+The tightest are the DC gain (66.8 dB against 66 dB), the UGB (4.34 MHz
 against 4 MHz), the pair margin (93 mV against the 80 mV of the project
-row) and the noise outside amp_input (0.90 uVrms against 1.2 uVrms), all
-at fs. The CMRR falls to 42 dB at fs, where the pair devices' VSD differ
-most. The specification sets CMRR at typical only, where it reads
-85.7 dB, so the crossings print it without a bound. The model bench's
+row) and the noise outside amp_input (1.12 uVrms against 1.2 uVrms), all
+at fs. The DC gain at fs, 1.98 V, 70 C is low because the pair's output
+conductance takes the first stage to 29.8 dB there. The unity-gain
+follower crosses 0 dB once at every corner. The CMRR falls to 41 dB at
+fs, where the pair devices' VSD differ most. The specification sets CMRR
+at typical only, where it reads 81.4 dB, so the crossings print it
+without a bound. The model bench's
 split of the common-mode current at these corners is in the datasheet,
 section 4.3.
 
 The model rows hold at every crossing as well. The model's gain error
-differs from the transistors' by 0.0012% at most (ff_1v62_hot_low),
-and its untrimmed mean lies within 0.0078 mV of the nominal channel's
+differs from the transistors' by 0.0034% at most (sf_1v98_hot_low),
+and its untrimmed mean lies within 0.0095 mV of the nominal channel's
 (fs_1v98_hot_low), against the 0.02 mV of the model_offset row. A first
 run on the extracted amp_output, with the buffer's nominal term still
 taken from copies of the schematic's groups, read that figure outside
@@ -98,15 +101,15 @@ Corner             Gain   Gain   Gain   Settl Settl Power-up x min Shift
                    rise   fall   50 mV  rise  fall  (us)     (mV)  (uV)
                                         (us)  (us)
 ================== ====== ====== ====== ===== ===== ======== ===== =====
-ff_1v62_hot_low    9.973  9.961  9.901  1.59  0.76  10.29    259   29.4
-ss_1v62_cold_low   9.986  9.985  9.970  1.39  0.08  10.81    427   0.4
-ff_1v98_cold_high  9.990  9.989  9.971  1.61  0.76  10.32    311   0.8
-fs_1v62_hot_high   10.024 10.040 9.809  1.86  1.06  10.29    171   31.8
-fs_1v98_hot_low    9.928  9.855  9.650  1.59  0.93  9.79     208   53.8
-fs_1v98_cold_low   9.976  9.965  9.930  1.43  0.74  10.05    329   0.3
-sf_1v62_hot_high   9.990  9.988  9.962  1.76  0.26  10.65    291   0.3
-sf_1v98_hot_low    9.986  9.984  9.955  1.52  0.10  10.19    326   0.8
-sf_1v98_cold_low   9.987  9.985  9.971  1.37  0.10  10.65    446   0.2
+ff_1v62_hot_low    9.967  9.953  9.882  1.68  0.79  14.86    186   49.7
+ss_1v62_cold_low   9.983  9.982  9.965  1.48  0.52  15.55    358   0.2
+ff_1v98_cold_high  9.988  9.986  9.966  1.75  0.75  14.74    236   1.2
+fs_1v62_hot_high   10.012 10.014 9.746  2.00  1.16  14.54    100   51.3
+fs_1v98_hot_low    9.913  9.823  9.588  1.68  1.00  14.20    137   87.8
+fs_1v98_cold_low   9.971  9.958  9.918  1.52  0.74  14.56    257   0.4
+sf_1v62_hot_high   9.986  9.985  9.952  1.90  0.66  15.23    224   0.8
+sf_1v98_hot_low    9.981  9.979  9.944  1.60  0.55  14.89    257   1.3
+sf_1v98_cold_low   9.984  9.982  9.967  1.45  0.46  15.37    377   0.4
 ================== ====== ====== ====== ===== ===== ======== ===== =====
 
 Gain rise and fall are the closed_loop_gain figures, Gain 50 mV the
@@ -118,11 +121,11 @@ switch opens.
 
 Every channel row holds at every crossing corner except the closed-loop
 gain at fs_1v98_hot_low, which the specification holds at tt alone. The
-gain at that corner is 9.886 at ref and rises with vout by about 1.9%
-from the low end of the linear range to 1.6 V (section 2.2), so the
-20 mV falling step reads 9.855 and the rising step 9.928. The longest
-settling (1.86 us against 5 us) and the lowest buffer node (171 mV
-against -300 mV) are both at fs_1v62_hot_high.
+gain at that corner is 9.862 at ref and rises with vout from the low end
+of the linear range to 1.6 V (section 2.2), so the 20 mV falling step
+reads 9.823 and the rising step 9.913. The longest settling (2.00 us
+against 5 us) and the lowest buffer node (100 mV against -300 mV) are
+both at fs_1v62_hot_high.
 
 2.2 Linear output range
 -----------------------
@@ -133,37 +136,38 @@ incremental gain stays within 1% of its value at ref. The following table
 gives the range from that run on this revision (every cell extracted),
 together with the levels of vout that the channel bench reaches 20 mV
 below ref and 50 mV above it, and their distance to each end. The
-sign-off corners are from `signoff sim signoff/preamp.toml channel
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the crossings from the run
-of section 2.1.
+sign-off corners are from `signoff run signoff/preamp.toml` and the
+crossings from the run of section 2.1.
 
 ================== ======= ====== ====== ======= ====== ======= ======
 Corner             Gain    Low    High   vout at Above  vout at Below
                    at ref  end    end    -20 mV  low    +50 mV  high
                            (V)    (V)    (V)     (mV)   (V)     (mV)
 ================== ======= ====== ====== ======= ====== ======= ======
-tt                 9.986   0.135  1.656  0.398   263    1.097   559
-ss_cold            9.990   0.121  1.487  0.397   276    1.097   390
-ss_hot             9.990   0.146  1.466  0.396   250    1.095   371
-ff_cold            9.981   0.131  1.840  0.400   269    1.099   741
-ff_hot             9.967   0.180  1.822  0.400   220    1.098   724
-ff_1v62_hot_low    9.966   0.179  1.462  0.400   221    1.098   364
-ss_1v62_cold_low   9.985   0.124  1.482  0.400   276    1.099   383
-ff_1v98_cold_high  9.990   0.127  1.844  0.397   270    1.096   748
-fs_1v62_hot_high   10.036  0.213  1.433  0.391   178    1.093   340
-fs_1v98_hot_low    9.886   0.357  1.836  0.405   48     1.099   737
-fs_1v98_cold_low   9.970   0.155  1.841  0.401   246    1.099   742
-sf_1v62_hot_high   9.989   0.142  1.467  0.396   254    1.096   371
-sf_1v98_hot_low    9.985   0.146  1.822  0.399   253    1.098   724
-sf_1v98_cold_low   9.986   0.123  1.841  0.400   277    1.099   742
+tt                 9.983   0.136  1.652  0.396   260    1.095   557
+ss_cold            9.988   0.121  1.484  0.396   275    1.095   389
+ss_hot             9.987   0.148  1.461  0.393   245    1.092   369
+ff_cold            9.978   0.132  1.837  0.399   267    1.097   740
+ff_hot             9.960   0.185  1.814  0.397   212    1.094   720
+ff_1v62_hot_low    9.959   0.184  1.455  0.396   212    1.094   361
+ss_1v62_cold_low   9.982   0.125  1.479  0.398   273    1.097   382
+ff_1v98_cold_high  9.987   0.128  1.841  0.396   268    1.095   746
+fs_1v62_hot_high   10.016  0.235  1.437  0.388   153    1.089   348
+fs_1v98_hot_low    9.862   0.388  1.362  0.403   15     1.096   266
+fs_1v98_cold_low   9.963   0.160  1.839  0.399   239    1.097   742
+sf_1v62_hot_high   9.986   0.145  1.458  0.393   248    1.092   366
+sf_1v98_hot_low    9.980   0.150  1.810  0.396   246    1.094   716
+sf_1v98_cold_low   9.983   0.124  1.837  0.398   274    1.097   740
 ================== ======= ====== ====== ======= ====== ======= ======
 
-The highest low end is 0.357 V at fs_1v98_hot_low and the lowest high
-end 1.433 V at fs_1v62_hot_high. Both steps of the gain row keep vout
-inside the range at every corner, the falling one by 48 mV at
-fs_1v98_hot_low. At that corner the gain is not flat inside the range
-but rises steadily with vout, which sets the low end well above the
-0.12 to 0.18 V of the sign-off corners.
+The highest low end is 0.388 V and the lowest high end 1.362 V, both at
+fs_1v98_hot_low. At that corner the gain is not flat inside the range but
+rises steadily with vout, by 1% of its value at ref at 1.36 V and by
+1.06% at most near 1.65 V, which sets both ends of its range. Both steps
+of the gain row keep vout inside the range at every corner, the falling
+one by 15 mV at fs_1v98_hot_low, less than the 24 mV by which a 3 sigma
+untrimmed offset at tt moves the output. Everywhere else the falling
+step keeps 153 mV or more.
 
 3 Failures met
 ==============

@@ -109,8 +109,8 @@ The sizes follow from the budgets below, at tt, 1.8 V and 27 C. Each leaf
 schematic carries the reason for each size beside the device. Figures
 quoted from `make op-point` and `make pair-op` are schematic operating
 points. Figures quoted from a bench come from `signoff run
-signoff/preamp.toml` on this revision, with amp_input and trim_dac
-extracted and the other cells schematic, and name the bench and corner.
+signoff/preamp.toml` on this revision, with every cell extracted, and
+name the bench and corner.
 
 3.1 Input pair
 --------------
@@ -162,14 +162,16 @@ corner was found short (section 14 of doc/failures.rst).
 3.3 Output stage
 ----------------
 
-M7 is 18 units of the 5 uA PMOS unit (91 uA), and M6 is eight 7/1 um
-devices, so that VGS6 holds out1 near load_a. With gm6 = 1.38 mS and the
+M7 is 12 units of the 5 uA PMOS unit (61 uA), and M6 is eight 4.7/1 um
+devices, so that VGS6 holds out1 near load_a. With gm6 = 0.90 mS and the
 201 kohm network in the load (`make op-point`),
 
-    A2 = gm6 / (gds6 + gds7 + 1/201k) = 1.38 mS / 13.8 uS = 40 dB at tt.
+    A2 = gm6 / (gds6 + gds7 + 1/201k) = 0.90 mS / 11.4 uS = 38 dB at tt.
 
-openloop reads A0 = 81.1 dB at tt and 76.7 dB at ff_hot (`signoff run
-signoff/preamp.toml`).
+openloop reads A0 = 78.7 dB at tt and 73.7 dB at ff_hot (`signoff run
+signoff/preamp.toml`). The stage carries no more current than that,
+because a larger gm6 raises the peak of the buffer's inner loop
+(section 3.4).
 
 3.4 Compensation
 ----------------
@@ -178,27 +180,43 @@ Cc is a 47 x 47 um cap_mim_m3_1 (4.4 pF), from
 
     UGB = gm1 / (2 pi Cc) = 167 uS / (2 pi 4.4 pF) = 6.0 MHz at tt,
 
-against 6.13 MHz read by openloop at tt and 5.49 MHz at ss_hot.
+against 6.00 MHz read by openloop at tt and 5.13 MHz at ss_hot.
 
-The common-gate buffer is five 20/0.5 um pfet_01v8 with their gate at vss,
-so x rests at their own VSG (0.983 V at tt). They carry 23 uA, and
-gm_cb = 388 uS = 2.3 gm1 (`make op-point`). That is below the 4 gm1 of the
-plan's budget. The margin is set mainly by the mirror's doublet, and the
-mirror size moves it by several degrees (sections 4 and 14 of
-doc/failures.rst), so the buffer current was not raised.
+The common-gate buffer is five 20/0.35 um pfet_01v8 with their gate at
+vss, so x rests at their own VSG (0.963 V at tt). They carry 37 uA, and
+gm_cb = 592 uS = 3.5 gm1 (`make op-point`), near the 4 gm1 of the plan's
+budget.
 
-The margin at the fast corners also rises with the capacitance at x. With
-MS drawn as single 640 um fingers, which doubles its drain area on x,
-unity_loop read about 1.5 deg more at ff_cold and ff_hot than with the
-eight fingers of the schematic. The drawn cell keeps eight fingers a
-unit, and with it extracted the unity-gain margin at ff_hot reads 67.1 deg
-against 64.8 deg on the schematic. About 1.8 deg of that rise comes from
-the plate overlap that Magic adds to Cc (section 6).
+Cc, MB and M6 form an inner loop, from vout through Cc to x, through MB to
+out1 and through M6 back to vout. Above gm_cb / (2 pi (Cc + Cx)), about
+20 MHz, the unity-gain loop gain stops falling and flattens near
+gm1/gm_cb, and the inner loop's complex poles peak on top of that level
+near 30 MHz. The peak must stay well under 0 dB, so gm_cb is made large
+against gm1, the capacitance on x small, and gm6 no larger than the
+output needs. x carries the drains of MS, the gates and well of MB and
+Cc's top plate. MB is short, and MS is drawn in 80 um fingers with 2.4 mm
+of drain width in all. In scratch runs of the follower's loop gain on the
+extracted cells, the loop gain stays at least 6.0 dB under 0 dB wherever
+its phase lies within 20 deg of -180 deg, the least at ss_cold (note 39
+of doc/failures.rst).
+
+The loop benches drive vin from the reference source itself. A source
+resistance, with the pair's 1.3 pF of gate capacitance, is a low-pass
+filter at the non-inverting gate, which lowers the loop gain above a few
+MHz and would hide that peak. The project row phase_margin_source holds
+the margin with 1 kohm in series with vin (unity_source), where it reads
+72.4 deg at ff_hot. With 10 kohm in series the filter's pole falls near
+the crossover and takes about 20 deg from the margin, which then reads
+55.3 deg at ff_hot on the schematic (`signoff sim signoff/preamp.toml
+unity_source --schematic --at rsource=10k`).
+
+With amp_output extracted, the unity-gain margin at ff_hot reads 75.1 deg
+against 78.4 deg on the schematic.
 
 3.5 Buffer bias
 ---------------
 
-The buffer's 23 uA crosses out1, so its source and sink must match (R9)
+The buffer's 37 uA crosses out1, so its source and sink must match (R9)
 and must be quiet. Each of the four groups that carry it is degenerated
 as the mirror is, with res_high_po_2p85 units in its sources. The
 following table gives the groups.
@@ -206,94 +224,110 @@ following table gives the groups.
 ============ ============================ ===================================
 Group        Devices                      Degeneration
 ============ ============================ ===================================
-Source       MS, five 640/2 um pfet_01v8, RS0, RS1 from vdd to sx, 166 um
-             eight fingers each, gate vbp each (19.0 kohm), in parallel
-Sink         MK over ML, five stacks of   RK0, RK1 from kx to vss, 150 um
-             two 48/10 um nfet_01v8       each (17.2 kohm), in parallel
+Source       MS, five 480/4 um pfet_01v8, RS0, RS1 from vdd to sx, 71 um
+             six fingers each, gate vbp   each (8.3 kohm), in parallel
+Sink         MK over ML, five stacks of   RK0, RK1 from kx to vss, 140 um
+             two 48/10 um nfet_01v8       each (16.2 kohm), in parallel
 Replica      MP6, as MS                   RP0, RP1 from vdd to px, as RS
 vbn diode    MN6 over MN7, as MK and ML   RN0, RN1 from nx to vss, as RK
 ============ ============================ ===================================
 
 The replicas are placed in amp_output with the groups that copy them.
 Their currents follow the ratio of the degeneration resistors, because
-gm R is near 4, so a gradient between two cells would leave a current in
+gm R is near 3, so a gradient between two cells would leave a current in
 out1 that no mismatch run sees. In one cell each replica can be drawn
 interleaved with its copy.
 
 The source's gate sits at vbp, so its degeneration must come out of the
-1.201 V of VSG that vbp gives. The wide, short device runs in weak
-inversion at 4.68 uA (VSG = 0.978 V, `make op-point`), which leaves
-0.22 V for the resistors and
+1.201 V of VSG that vbp gives. The wide device runs near weak inversion
+at 7.38 uA (VSG = 1.049 V, `make op-point`), which leaves 0.15 V for the
+resistors and
 
-    gm R = 5 x 83.2 uS x 9.5 kohm = 3.9,
+    gm R = 5 x 129.5 uS x 4.17 kohm = 2.7,
 
-so the source's flicker current falls by about (1 + gm R)^2 = 24 against
-an undegenerated device of the same gm. The sink sets its own gate
-through the vbn diode, and its resistors take 0.2 V. The stacks are
-48 um wide, so that MK keeps 0.35 V of VDS above its saturation voltage
-at tt over RK, vbn stays near 0.9 V under the replica buffer MP7, and
-out1 carries little extra capacitance. Each unit pair is long enough that
-its mismatch (2.06 % um over the root of its area in the kit model) stays
-near 0.07 %.
+so the source's flicker current falls by about (1 + gm R)^2 = 14 against
+an undegenerated device of the same gm. Its width is held to 480 um a unit
+by the capacitance that its drains put on x (section 3.4), and its length
+of 4 um gives the flicker area that the noise row needs. The source's and
+the replica's gates put 19,200 um2 on vbp, which the 5 uA of iref charges
+at power-up (section 8.4 of doc/datasheet.rst). The sink sets its own gate
+through the vbn diode, and its resistors take 0.30 V, which holds its
+flicker current down at the buffer's current. The stacks are 48 um wide,
+so that MK keeps 0.23 V of VDS above its saturation voltage at tt over RK,
+and out1 carries little extra capacitance. Each unit pair is long enough
+that its mismatch (2.06 % um over the root of its area in the kit model)
+stays near 0.07 %.
 
 The vbn diode is a full-current replica, each group sized as its
 counterpart in the buffer, with MP7 (five buffer devices) setting MP6's
-VSD. The 0.2 V across RN raises vbn to 0.90 V at tt, so MP7 keeps only
-12 mV above its saturation voltage there and leaves saturation at the
-70 C corners (60 mV short at ss_hot and ff_hot, 114 mV at fs, 1.98 V
-with low passives); it falls 3 to 4 mV short at fs, 1.98 V, 0 C and at sf, 70 C.
-xr then sits 40 to 98 mV above x, and MS runs 0.047% above MP6 at fs and
-70 C, about 0.07 mV at the input. MK also sees 0.44 V of VDS against
-MN6's 0.66 V, so the sink copies its replica 0.12 to 0.13% low at every
-corner, 0.18 mV at the input at tt, which the trim removes at 27 C but
-which moves by +0.05 mV from 27 to 70 C at tt. A replica at a fifth of the current cost less power, but its own
-noise reached out1 multiplied by 25 (section 1 of doc/failures.rst).
+VSD. The 0.30 V across RN raises vbn to 1.05 V at tt, above x, so MP7
+runs 0.07 to 0.20 V short of its saturation voltage at the CI corners and
+0.26 V short at fs and 70 C, and xr sits above x. MP6 still keeps at
+least 0.28 V of VSD above its own saturation voltage, and MS runs 0.01 to
+0.08% above MP6 (0.11% at fs, 1.62 V, 70 C). MK also sees 0.34 V of VDS
+against MN6's 0.71 V, so the sink copies its replica 0.15 to 0.18% low at
+every corner. Together the source runs 0.17 to 0.24% above the sink at
+the CI corners, 0.41 mV at the input at tt, which the trim removes at
+27 C. The difference grows by 19 nA from 27 to 70 C at tt, as MP7 goes
+further from saturation and MK's VDS falls, and that is most of a
+trimmed part's drift when hot (section 8.3 of doc/datasheet.rst). A
+replica at a fifth of the current cost less power, but its own noise
+reached out1 multiplied by 25 (section 1 of doc/failures.rst).
 
 The source current follows the resistors. Operating points of the
-channel at the CI corners, run by hand on the netlists of this revision,
-give 4.00 uA a unit at ss_cold and 5.66 uA at ff_hot against 4.68 uA at
-tt, and gm_cb follows (363 uS at ss_cold, 416 uS at ff_hot). The sink
-copies the same replica, so out1 stays balanced at every corner. In those
-runs MS keeps at least 0.32 V of VSD above its saturation voltage
-(ss_cold) and MK at least 0.27 V (ff_hot).
+channel at the CI corners, run on the netlists of this revision with the
+other cells extracted, give 6.38 uA a unit at ss_cold and 8.82 uA at
+ff_hot against 7.38 uA at tt, and gm_cb follows (560 uS at ss_cold,
+625 uS at ff_hot). The sink copies the same replica, so out1 stays
+balanced at every corner. In those runs MS keeps at least 0.39 V of VSD
+above its saturation voltage (ss_cold), MK at least 0.15 V (ff_hot) and
+MB at least 0.13 V, which falls to 0.04 V at fs, 1.62 V, 70 C, where the
+fast PMOS lowers x.
 
 The noise bench prints the input noise of every source outside
 amp_input at code 32 (noise_rest_uvrms), the floor that a chopped variant
 would keep. The project row noise_outside_input holds it to 1.2 uVrms at
 every corner. It is read at code 32 because a trimmed part sits near
-midscale (the 20 seeds of the trim bench land on codes 24 to 38), where
+midscale (the 20 seeds of the trim bench land on codes 20 to 39), where
 the noise of vbt cancels between the DAC's outputs. At codes 0 and 63 the
-same figure reads 1.10 uVrms at tt and 1.25 uVrms at ff_hot, of which
-MN8 gives 0.86 uVrms, and at codes 16 and 47 about 0.92 uVrms at
-ff_hot. The following table gives it with its largest parts at tt,
-from `signoff sim signoff/preamp.toml noise --corner tt`, before and after
-the degeneration.
+same figure reads 1.21 uVrms at tt and 1.42 uVrms at ff_hot, and at
+codes 16 and 47 about 1.13 uVrms at ff_hot (scratch runs of the noise
+bench's split, extracted). The following table gives it with its largest
+parts at tt, from `signoff sim signoff/preamp.toml noise --schematic
+--corner tt`.
 
-=========================== ============ ============
-Source                      Before (uV)  After (uV)
-=========================== ============ ============
-MN6 (vbn diode, upper)      0.81         0.27
-MK (sink, upper)            0.80         0.27
-MS (source)                 0.69         0.23
-MP6 (replica source)        0.69         0.23
-ML, MN7 (lower halves)      0.36 each    0.14 each
-Feedback network, fb to ref 0.20         0.20
-MN0, MN5 (iref mirror)      0.17, 0.15   0.07, 0.06
-Everything outside          1.62         0.64
-amp_input (pair and mirror) 2.81         2.81
-=========================== ============ ============
+=========================== ============
+Source                      uVrms
+=========================== ============
+MS (source)                 0.38
+MP6 (replica source)        0.38
+MN6 (vbn diode, upper)      0.32
+MK (sink, upper)            0.31
+ML, MN7 (lower halves)      0.16 each
+Feedback network, fb to ref 0.20
+MU5 (DAC, MSB units)        0.12
+MN0, MN5 (iref mirror)      0.07, 0.06
+Everything outside          0.81
+amp_input (pair and mirror) 2.81
+=========================== ============
 
-The figure outside amp_input reads 0.55 to 0.79 uVrms over the five CI
-corners, the highest at ff_hot, and 0.90 uVrms at fs, 1.62 V, 70 C with
-high passives, where the iref mirror's noise reaches the input through a
-CMRR of 43 dB; MN0 and MN5 are 8/8 um for that corner (section 22 of
-doc/failures.rst).
+Each buffer group's noise current grows with the buffer current over its
+degeneration voltage, so the 37 uA that the compensation needs (section
+3.4) is paid for here, and the resistors and MS's length are set to hold
+the row.
+
+The figure outside amp_input reads 0.68 to 1.03 uVrms over the five CI
+corners, the highest at ff_hot, and 1.12 uVrms at worst over the crossing
+corners (fs, 1.98 V, 70 C with low passives, doc/crossings.rst). At the
+fs corners the iref mirror's noise also reaches the input through a CMRR
+of 41 to 44 dB, and MN0 and MN5 are 8/8 um for that reason (section 22
+of doc/failures.rst).
 
 When the sampling switch connects a plate at 0 V, vout dips and Cc
 carries the dip onto x, which is also the buffer's n-well. The channel
 bench prints the lowest x in that event (x_min_mv), and the project row
 buffer_well holds it above -300 mV, short of forward-biasing the well.
-It reads 166 mV at ff_hot.
+It reads 177 mV at ff_hot (`signoff run signoff/preamp.toml`).
 
 3.6 Trim DAC
 ------------
@@ -321,18 +355,18 @@ mismatch small, and the project row gain_spread holds its 3 sigma within
 =================
 
 The following figures are the channel at rest at tt on the schematic, from
-`make op-point`. Supply current is 176 uA, 0.317 mW.
+`make op-point`. Supply current is 172 uA, 0.310 mW.
 
 =========== ======= ======= ======= ======= ===================
 Device      Id (uA) gm (uS) VGS (V) VDS (V) Vdsat (V)
 =========== ======= ======= ======= ======= ===================
-MP1 (pair)  12.6    167     0.541   0.457   0.107
-MN1 unit    6.58    111     0.546   0.546   0.091
-M6 unit     11.5    172     0.684   0.597   0.114
-M7 unit     5.09    53.2    1.201   1.202   0.158
-MB unit     4.69    77.6    0.983   0.299   0.076
-MS unit     4.69    83.3    0.978   0.594   0.048
-MK unit     4.68    82.3    0.659   0.443   0.095
+MP1 (pair)  12.6    167     0.541   0.454   0.107
+MN1 unit    6.59    111     0.546   0.546   0.091
+M6 unit     7.63    112     0.687   0.595   0.110
+M7 unit     5.09    53.2    1.201   1.204   0.158
+MB unit     7.38    118     0.963   0.275   0.080
+MS unit     7.38    129     1.049   0.685   0.060
+MK unit     7.37    114     0.708   0.345   0.114
 MU unit     0.0152  0.25    0.968   0.860   0.073
 =========== ======= ======= ======= ======= ===================
 
@@ -372,7 +406,7 @@ Cell              Size (um)       Area (um2) Wiring (fF)    LVS
 ================= =============== ========== ============== =====
 bias_mirror       115.0 x 40.4    4,643      593            match
 amp_input         158.7 x 80.8    12,817     882            match
-amp_output        389.2 x 188.9   73,497     5,404          match
+amp_output        445.1 x 188.6   84,113     6,033          match
 trim_dac          104.3 x 50.0    5,217      1,051          match
 feedback_network  46.0 x 184.1    8,463      22             match
 ================= =============== ========== ============== =====
@@ -413,8 +447,8 @@ is dummy, MN0, MN5, dummy, narrow dummy, MN8, narrow dummy, so each
 device has neighbours of its own width. A p-tap ring surrounds the cell.
 
 In amp_output the buffer's source MS and its replica MP6 share one row of
-80/2 um units with eight fingers each, in the order D A B B A A B B A A B D
-(A for MS, B for MP6), inside an n-well on vdd. Every finger lies within
+units of six 80/4 um fingers, in the order D A B B A A B B A A B D (A for
+MS, B for MP6), inside an n-well on vdd. Every finger lies within
 15 um of an n-tap, so a tap stripe of diffusion and local interconnect
 runs up each gap between units. Their degeneration resistors lie across
 the block in the order D RS0 RP0 RP1 RS1 D, and the sink's in the order D
@@ -424,7 +458,7 @@ K K N N K D, with a p-tap stripe between stacks. The five-against-five
 groups cannot share a centroid in one row, and their centroids lie 4 um
 (source) and 4.7 um (sink) apart; the cell's row buffer_balance holds the
 resulting source less sink current. MB and MP7 stand side by side, each
-group in its own n-well tied to its source (x and xr). M7's eighteen
+group in its own n-well tied to its source (x and xr). M7's twelve
 units form one row with a dummy at each end, above Cc, and M6's eight
 units one row with a dummy at each end, below it. Cc's bottom plate
 (metal 3) is strapped to M6's and M7's drain tracks on vout, and its top
@@ -432,7 +466,7 @@ plate reaches x through a short metal 4 link from MB's source line. The
 internal nets x, xr, vbn, sx, px, kx, nx, k_mid and vbn_mid are labelled,
 so benches and the model can probe them in the extracted netlist. out1
 keeps a free track pitch from k_mid, which took its coupling from 14.1 to
-6.9 fF, and its whole wiring inside the cell is 105 fF.
+6.9 fF, and its whole wiring inside the cell is 111 fF.
 
 Magic adds the metal 3 to metal 4 overlap capacitance under Cc's plates,
 0.193 pF from x to vout, although the kit's cap_mim_m3_1 model already
@@ -440,8 +474,8 @@ holds the plate capacitance, so the extracted Cc reads about 4% high.
 That raises the unity-gain phase margin and lowers the UGB. `make
 plate-check` reruns the loop benches at the sign-off corners from a copy
 of the extraction without that one coupling (checks/plate.toml): the
-unity-gain phase margin is then 65.3 deg at ff_hot against 67.1 deg, and
-the UGB 5.63 MHz at ss_hot against 5.44 MHz, so every row holds either
+unity-gain phase margin is then 73.3 deg at ff_hot against 75.1 deg, and
+the UGB 5.34 MHz at ss_hot against 5.13 MHz, so every row holds either
 way.
 
 In feedback_network the ten units and two end dummies stand side by
@@ -559,21 +593,24 @@ every edge. vin is held by the upstream coupling capacitor, while fb sits
 behind the network's 18 kohm, so without help the chopper pumped 21 to
 36 pA into vin. A 1 pF MIM capacitor (sky130_fd_pr__cap_mim_m3_1,
 22 x 22 um) from fb to sense holds fb at the edges. It adds a zero at
-0.9 MHz to the gain-of-10 loop, whose margin is 104 deg or more in each
-held phase. It has no effect on the static channel, which does not
+0.9 MHz to the gain-of-10 loop, whose margin is 101.9 deg or more in
+each held phase. It has no effect on the static channel, which does not
 contain it.
 
 The remaining input current is the kit's junction leakage of the switches
 on vin (5.5 pA at 70 C) and a current of 2 C f times the channel's
 offset in chopped mode, where C is a pair gate's 2.5 to 2.9 pF. At code
-32 it reads 1.0 to 17.7 pA over the CI corners and 31.9 pA at fs,
-1.62 V, 70 C with high passives, where the untrimmed offset is -0.95 mV.
+32 it reads 5.0 to 25.9 pA over the CI corners and 40.5 pA at fs,
+1.62 V, 70 C with high passives. Over five mismatch seeds at that fs
+corner it reads 24.8 to 54.1 pA, so a part far out in the mismatch can
+pass 50 uV across 1 Mohm there before trim (`signoff sim
+checks/chopped_checks.toml chopped_channel --corner fs_1v62_hot_high`).
 The upstream network must keep that current's drop below 50 uV, so its
 bias resistance may be at most 1 Mohm, with 318 nF for the 0.5 Hz
 corner. A trimmed part draws less, 1.8 to 2.0 pA at tt. The chopper's own
 switched-capacitor resistance, 1/(2 C f), is 44 to 50 Mohm, but in
 closed loop fb follows vin, and the input resistance read from a 50 mV
-step is 6.8 to 9.8 Gohm.
+step is 7.2 to 10.8 Gohm.
 
 7.5 Trim in chopped mode
 ------------------------

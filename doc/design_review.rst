@@ -42,11 +42,11 @@ run is named.
        gives a lightly damped pole pair near 50 MHz.
      - serious
      - Separate PMOS common-gate buffer with its own source and sink,
-       gm_cb = 2.3 gm1 at tt.
+       gm_cb = 3.5 gm1 at tt (S3).
      - unity_loop, worst margin over every crossing; openloop ugb as the
        first crossing; fault miller_cc
-     - 64.8 deg worst (ff_hot), one crossing at every corner; the fault
-       reads 28.4 to 35.6 deg and is caught
+     - 75.1 deg worst (ff_hot), one crossing at every corner; the fault
+       reads 37.2 to 42.5 deg and is caught
    * - R3
      - A 48 nA unit and a sign-only search leave up to one step, and one
        seed in 20 misses 0.3 mV.
@@ -85,6 +85,13 @@ run is named.
        wire estimate and the sampling capacitor.
      - channel settling at every corner
      - 1.76 us worst (ss_hot)
+   * - S3
+     - Read through 10 kohm, the follower hid a loop-gain peak; on a
+       stiff source it crossed three times, -6.7 deg at ss_cold.
+     - serious
+     - gm_cb 3.5 gm1 (37 uA), M7 61 uA, MS 480/4 um.
+     - unity_loop, unity_source
+     - 75.1 deg worst, one crossing
    * - R8
      - The common mode follows vin, so the gain error has a 1/CMRR term.
      - minor

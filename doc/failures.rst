@@ -637,3 +637,53 @@ did not show it.
 Fix: sample now falls one clock (0.98 us) ahead of each chopper edge,
 and the chopped transient holds vout 5 ns after sample falls within 1 mV
 of its window's level (row chopped_sample_end).
+
+39 Peak of the buffer's inner loop above the crossover
+=======================================================
+
+Seen: with vin on the reference source itself in place of 10 kohm, the
+unity-gain loop gain crossed 0 dB three times. On the extracted cells
+phase_margin read 5.9 deg at tt, -6.7 deg at ss_cold and -2.5 deg at
+ss_hot (unity_loop), and 1 kohm in series with vin read -14.7 deg at
+ss_cold (unity_source). The loop gain stayed within 2 dB of 0 dB from 10
+to 20 MHz and peaked 1 to 2 dB above it near 30 MHz. The 10 kohm of the
+earlier benches, with the pair's 1.3 pF of gate capacitance, made a pole
+near 12 MHz at the gate that held the peak below 0 dB.
+
+Cause: the buffer's inner loop (vout through Cc to x, MB to out1, M6 back
+to vout) had too little damping. Above gm_cb/(2 pi (Cc + Cx)), 13 MHz,
+the loop gain flattens at about gm1/gm_cb, and the inner loop's complex
+poles near 30 MHz peak on top of that level. gm_cb was 2.3 gm1 against
+the plan's 4 gm1, and the 3.2 mm of MS drain on x, about 0.8 pF of
+junction, pulled the flat level up further. With MS as an ideal source
+the peak sat 0.1 dB under 0 dB at tt, so no capacitance at x alone could
+mend it.
+
+Fix: the buffer runs at 37 uA (gm_cb = 3.5 gm1) from MB units of
+20/0.35 um, and M7 drops from 18 to 12 units, so the supply current
+stays at 172 uA. MS and MP6 are 480/4 um units in 80 um fingers, which
+put 25% less drain on x, and their flicker area holds the noise outside
+amp_input to 1.03 uVrms at ff_hot. The sink's resistors take 0.3 V for
+the same reason. Extracted, the follower now crosses once at every
+corner, with 75.1 to 90.1 deg at the CI corners (`signoff run
+signoff/preamp.toml`). Scratch runs of the same follower's loop gain on
+the extracted cells put it at least 6.0 dB under 0 dB wherever its phase
+is within 20 deg of -180 deg, the least at ss_cold, over the CI corners,
+the crossings of section 2 of doc/crossings.rst and tt and ss at 1.62 and
+1.98 V, 0 and 70 C. The buffer's larger current costs noise (1.03
+against 0.79 uVrms outside amp_input at ff_hot), drift (the nominal
+part's trimmed offset moves by -0.15 mV from 27 to 70 C at tt, against
+-0.06 mV, and one of the 20 trimmed seeds reads -0.306 mV at 70 C) and
+the chopped mode's untrimmed sigma (0.38 against 0.17 mV), because the
+source-to-sink difference at out1 scales with it.
+
+Three cuts failed on the way, each in scratch runs on the schematic of
+amp_output with the other cells extracted. Moving 50 uA from M7 into the
+buffer (46 uA, MS at 320/2 um) gave 9.2 to 9.9 dB of gain margin, but
+1.85 uVrms outside amp_input at ff_hot (noise bench). A pfet_01v8_lvt MS
+with 0.4 V of degeneration halved that noise, but its VSD fell 29 mV
+short of saturation at fs, 1.62 V, 0 C, because the low-VT device leaves
+less of vbp for the drain. MS at 480/8 um held the noise at 0.95 uVrms,
+but its 38,400 um2 of gate with MP6 on vbp slowed the power-up from 10
+to 28.5 us, so the channel bench read its rest level unsettled and a
+falling gain of 9.891 at tt.
